@@ -1,0 +1,134 @@
+Design review
+=============
+
+The first review read the plan against the requirements, one reviewer
+walking normal operation, one limits and mode changes, and one the
+budgets. The second review read the plan and the specification for cases
+that would mislead the library's user. A finding whose part is not built
+yet names the part that will carry its test, and stands in signoff/pending.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - At 520 to 690 runs a flop and corner, CI took 62 to 78 minutes on 8 cores and over 160 on 2.
+     - high
+     - Constraint bisection seeded from the neighbouring grid point, tables at the simulator's own step control, 42 tau runs, families as separate processes, stage minutes recorded at each landing.
+     - The stage table that .ci/run prints; the characteriser that keeps the run counts is not built yet.
+   * - 2
+     - A ``.control`` loop kept every plot and grew by 8.4 MB a run, past 24 GB with eight processes.
+     - high
+     - Each process saves only its measured nodes and destroys each plot once read.
+     - A test of 50 points in one process with a bound on its resident size, with the characteriser.
+   * - 3
+     - Tau bisection past 18 steps is decided by solver error; half-decade tail points made one slope 22% steep and stopped the fit.
+     - high
+     - 20 bisection steps, quarter-decade tail from 3 ps to 0.01 ps on both sides, loop nodes timed, sides averaged, six points ten times above the floor.
+     - Tests of the fit on a synthetic tail with a shifted balance point, and the fit against tau_ss in the spec bench, with the tau benches.
+   * - 4
+     - Views written to their committed paths could never be stale, and the last tune evaluation left its files where views read them.
+     - high
+     - Generators write into build/views/, only ``make views`` copies them, [[rebuilt]] pairs the two, and each tune evaluation has its own folder.
+     - signoff rebuilt on every run (16 items pass now); the tune test that ends on a rejected move comes with jisync::tune.
+   * - 5
+     - ringcount held no sync3rtp_1, dfrtp_mh_1, inv_4 or conb_1, so routed would fail for each.
+     - medium
+     - Each row cell gets a named dont_touch instance in ringcount.
+     - signoff routed, with ringcount.
+   * - 6
+     - ORFS's floorplan stops when the tie cell is missing, and conb_1 was in the second set.
+     - medium
+     - conb_1 is drawn with the central cells, and is clean in drc, lvs, lef and abutment now.
+     - The first routed block.
+   * - 7
+     - Four-corner Liberty beside the two CI corners made rebuilt compare four committed files with two built.
+     - medium
+     - The other corners live in lib/corners/ and doc/datasheet_corners.md, compared only by signoff/jisync_corners.toml.
+     - ``make corners``, not built yet.
+   * - 8
+     - A move to lvt at mn = 0.36 um drew an nfet_01v8_lvt with no model bin and aborted the search.
+     - medium
+     - lvt is a choice, a move to it raises mn to 0.42 um, and a failed simulation rejects the candidate. The least width of nfet_01v8_lvt is 0.42 um in tcl/rules.tcl.
+     - tests/rules.test (least widths of every device kind); the tune test with mn at 0.36 um comes with jisync::tune.
+   * - 9
+     - With the largest absolute tau as the score, the slow corner always won.
+     - medium
+     - The score is the largest ratio against the kit flop at the same corner, and the largest absolute tau may not grow.
+     - tests of jisync::worst with unequal corners in both orders, with jisync::tune.
+   * - 10
+     - With k three bits wide, k below 7 aliased at some corner and nothing flagged it.
+     - medium
+     - k is four bits, and an alias flag is added; see case 1 of the second review for the flag's rule.
+     - The Icarus ringcount test, not built yet.
+   * - 11
+     - One tune at 40 evaluations took about 2.7 hours and kept nothing until its end.
+     - medium
+     - Each evaluation writes the best vector and the trace, the search resumes from the trace, and a round's moves run side by side.
+     - A test that stops a tune after two evaluations and resumes it, with jisync::tune.
+   * - 12
+     - The tuning section and the pending list used two different rules for a missed tune.
+     - low
+     - One rule everywhere: worst-corner tau larger than the draw's.
+     - A test of the miss rule with equal and just-larger values, with jisync::tune.
+   * - 13
+     - Removal had recovery's criterion, but when removal is met Q does not switch.
+     - low
+     - Removal is the least delay at which Q stays below 10% of the supply through the edge (at the first stage's node for synchronisers, second review case 2).
+     - signoff arcs on the reset arcs, with dfrtp_1.
+   * - 14
+     - Halving the tune step had no floor.
+     - low
+     - The step stops at the 0.005 um grid.
+     - The tune test of the step sequence; snapping itself is tested in tests/rules.test.
+   * - 15
+     - Pending rows keyed jisync: did not cover the four-corner run.
+     - low
+     - The four-corner run's rows use the key jisync_corners:.
+     - ``make corners``, not built yet.
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - ringcount's alias flag compared COUNT with twice the next bit's count, and both bits fold consistently: at 400 MHz, k = 0, 1, 2 and 4 read wrong with the flag clear (k = 4 reads 124 MHz).
+     - high
+     - The flag comes from bit 8 counted over the same window, set when that count times 2^(8 - k) exceeds GATE/2. Not built yet.
+     - study/alias/alias.tcl and tests/alias.test now; the Icarus test at every k from 0 to 7, with ringcount.
+   * - 2
+     - Setup, hold, recovery and removal of sync2rtp_1 and sync3rtp_1 were judged at Q, where a first-stage violation shows a period later or not at all, so the Liberty window shrank to the bare metastable point.
+     - high
+     - Judge them at the first stage's output node with the same criteria. Not built yet.
+     - The characteriser's constraint benches, with sync2rtp_1.
+   * - 3
+     - Tau covered only the master latch, so a slave twice as slow as the kit's left the row passing while the synchroniser failed more often than the kit flop.
+     - high
+     - Measure the slave's tau launched at the falling edge, add its widths to the vector, and score the worse ratio. Not built yet.
+     - The tau benches, with dfrtp_1.
+   * - 4
+     - No corner is cold, slow and at low supply, where the pair's overdrive is least and tau may be worst.
+     - medium
+     - ss_n40C_1v60 joins the tau measurement, the tuning corners and the datasheet with the same ratio limits. Not built yet.
+     - study/corner_tau, a cross-coupled pair of the kit's inverters at five corners; the tau benches at ss_n40C_1v60, with dfrtp_1.
+   * - 5
+     - The four-corner files were compared only by a run CI never makes, so stale ss_100C and ff_n40C views could ship with CI green.
+     - medium
+     - A release needs a passing ``make corners`` on its own commit, and a landing that changes layout or widths restores the todo:corner rows. Not built yet.
+     - ``make corners``, not built yet.

@@ -1,0 +1,14 @@
+#!/usr/bin/env bash
+# Copy the views just built in build/views into the committed folders.
+set -eu
+cd "$(dirname "$0")/.."
+for dir in cells lef lib verilog platform doc; do
+    [ -d "build/views/$dir" ] || { echo "build/views/$dir is missing; run make library first" >&2; exit 1; }
+done
+cp build/views/cells/*.spice cells/
+cp build/views/lef/*.lef lef/
+cp build/views/lib/*.lib lib/
+cp build/views/verilog/*.v verilog/
+cp build/views/platform/jisync/* platform/jisync/
+cp build/views/doc/datasheet.md doc/
+echo "committed views updated from build/views"

@@ -1,0 +1,188 @@
+# cell registry, width vectors and drawing
+
+namespace eval jisync {
+    variable library {}
+    variable current_ports {}
+}
+
+# Each cell lives in namespace jisync::cells::NAME with these variables:
+#   ports     schematic port order
+#   pins      signal pins and their directions
+#   function  Liberty function of each output
+#   widths    width name and device kind, in vector order
+#   kit       the kit cell nearest in function, for the datasheet
+# and the procedures topology (devices from a vector) and draw (paints it).
+# A cell may add limits, which rejects a vector its drawing cannot hold.
+proc jisync::define {name body} {
+    variable library
+    namespace eval ::jisync::cells::$name [list variable ports {} pins {} function {} widths {} sites 1 class core kit {}]
+    namespace eval ::jisync::cells::$name $body
+    if {$name ni $library} {
+        lappend library $name
+    }
+}
+
+proc jisync::full_name {name} {
+    return jisync__$name
+}
+
+proc jisync::known {name} {
+    variable library
+    if {$name ni $library} {
+        error "jisync: unknown cell '$name' (cells: [join $library {, }])"
+    }
+}
+
+proc jisync::cell_info {name key} {
+    jisync::known $name
+    return [set ::jisync::cells::${name}::$key]
+}
+
+proc jisync::port_index {port} {
+    variable current_ports
+    set i [lsearch -exact $current_ports $port]
+    if {$i < 0} {
+        error "jisync: port $port is not in the schematic ports ($current_ports)"
+    }
+    return [expr {$i + 1}]
+}
+
+proc jisync::pin_x {n} {
+    return [format %.3f [expr {[jisync::rule pin_x0] + $n * [jisync::rule pin_dx]}]]
+}
+
+proc jisync::pin_y {m} {
+    return [format %.3f [expr {[jisync::rule pin_y0] + $m * [jisync::rule pin_dy]}]]
+}
+
+# Check a width vector against its cell: every width named once, each a
+# number, snapped to the grid, at or above its device's least width, and
+# within what the drawing can hold. Returns the snapped vector in the
+# cell's own order.
+proc jisync::check_vector {name vector} {
+    jisync::known $name
+    set kinds [jisync::cell_info $name widths]
+    if {[catch {llength $vector} count]} {
+        error "jisync: width vector for $name is not a Tcl list: $vector"
+    }
+    if {$count % 2} {
+        error "jisync: width vector for $name has an odd number of entries: $vector"
+    }
+    set given [dict create]
+    foreach {key value} $vector {
+        if {![dict exists $kinds $key]} {
+            error "jisync: width '$key' is not a width of $name (widths: [join [dict keys $kinds] {, }])"
+        }
+        if {[dict exists $given $key]} {
+            error "jisync: width '$key' of $name is given twice"
+        }
+        if {![string is double -strict $value]} {
+            error "jisync: width $key of $name is not a number: '$value'"
+        }
+        dict set given $key $value
+    }
+    set checked {}
+    dict for {key kind} $kinds {
+        if {![dict exists $given $key]} {
+            error "jisync: width vector for $name is missing width '$key'"
+        }
+        set value [jisync::snap [dict get $given $key]]
+        if {$kind eq "choice"} {
+            if {$value != 0 && $value != 1} {
+                error "jisync: choice $key of $name must be 0 or 1, not [dict get $given $key]"
+            }
+            dict set checked $key [expr {int($value)}]
+            continue
+        }
+        set least [jisync::least_width $kind]
+        if {$value < $least - 1e-9} {
+            error "jisync: width $key of $name is $value um, under the least width $least um of $kind"
+        }
+        dict set checked $key $value
+    }
+    if {[info commands ::jisync::cells::${name}::limits] ne ""} {
+        ::jisync::cells::${name}::limits $checked
+    }
+    return $checked
+}
+
+# Committed vector of a cell: widths/NAME.tcl holds one Tcl dict after its comments.
+proc jisync::widths {name} {
+    jisync::known $name
+    set path [file join $::jisync::root widths $name.tcl]
+    if {![file readable $path]} {
+        error "jisync: no committed widths for $name ($path)"
+    }
+    set f [open $path]
+    set lines [split [read $f] \n]
+    close $f
+    set body {}
+    foreach line $lines {
+        if {[string match "#*" [string trim $line]]} continue
+        append body $line " "
+    }
+    return [jisync::check_vector $name [string trim $body]]
+}
+
+# Every generator writes under build/; tests point this at a folder of their own.
+proc jisync::build_dir {args} {
+    if {![info exists ::jisync::build]} {
+        set ::jisync::build [file join $::jisync::root build]
+    }
+    return [file join $::jisync::build {*}$args]
+}
+
+proc jisync::in_magic {} {
+    return [expr {[info commands ::magic::tech] ne "" || [info commands ::magic::box] ne ""}]
+}
+
+# draw NAME -w VECTOR: paint the cell, write its GDS and its schematic.
+# Nothing is written when the vector is rejected.
+proc jisync::draw {name args} {
+    jisync::known $name
+    set vector ""
+    set have_vector 0
+    foreach {option value} $args {
+        switch -- $option {
+            -w { set vector $value; set have_vector 1 }
+            default { error "jisync: draw takes -w VECTOR, not '$option'" }
+        }
+    }
+    if {[llength $args] % 2} {
+        error "jisync: draw $name: option without a value"
+    }
+    if {!$have_vector} {
+        set vector [jisync::widths $name]
+    }
+    set vector [jisync::check_vector $name $vector]
+    if {![jisync::in_magic]} {
+        error "jisync: draw needs Magic (magic -dnull -noconsole, then source jisync.tcl)"
+    }
+    jisync::pdk_root
+
+    set full [jisync::full_name $name]
+    set ::jisync::current_ports [jisync::cell_info $name ports]
+    # start from an empty cell, also when this session drew it before
+    if {[::magic::cellname list exists $full] ne "0"} {
+        ::magic::load jisync_scratch -silent
+        ::magic::cellname delete $full
+    }
+    ::magic::load $full -silent
+    ::jisync::cells::${name}::draw $vector
+
+    foreach dir {gds mag views/cells} {
+        file mkdir [jisync::build_dir {*}$dir]
+    }
+    ::magic::select top cell
+    ::magic::gds write [jisync::build_dir gds $full.gds]
+    # save by name from the mag folder, which keeps the cell's own name
+    set here [pwd]
+    cd [jisync::build_dir mag]
+    set failed [catch {::magic::save $full} message]
+    cd $here
+    if {$failed} {
+        error "jisync: saving $full failed: $message"
+    }
+    jisync::write_schematic $name $vector [jisync::build_dir views cells $full.spice]
+    return $vector
+}

@@ -1,0 +1,1 @@
+# fill_1 has no widths

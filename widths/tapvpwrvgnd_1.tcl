@@ -1,0 +1,1 @@
+# tapvpwrvgnd_1 has no widths

@@ -1,0 +1,43 @@
+# jisync
+
+jisync is a SKY130 standard-cell library around synchroniser flip-flops, drawn on a 12-track row of our own (jisync12t, 0.46 by 4.08 um). It is a Tcl package that runs inside Magic: every cell is a Tcl procedure that paints its layout from a width vector, and the same package writes the cell's schematic, LEF, Verilog and Liberty. The library serves the timing owner of a test chip that counts free-running ring oscillators against a slow clock.
+
+The first cells are drawn and signed off in layout: inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. The flip-flops, the characteriser and the routed test block come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
+
+## Building and testing
+
+On a fresh machine of the project's kind, two commands do everything, set-up included:
+
+    make          # the main job: the row template and every cell drawn, with its views, under build/
+    make test     # the build, the project's tests, and signoff run on the library
+
+`make test` ends with `signoff run signoff/jisync.toml`. The project needs `signoff`, the sign-off command installed on the machine, and only its last line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The tests end with a line of the form `N passed, N failed`.
+
+The build uses the machine's Magic, Netgen, KLayout, ngspice and ORFS, the sky130A kit under `PDK_ROOT` (default /opt/pdk), and Debian's `make` and `tcl`, which `make` installs when they are missing. CI runs `.ci/run`, which installs those packages, runs `make test` with an empty HOME, and prints the minutes of each stage and the pending list.
+
+## Using the package in Magic
+
+Start Magic in the project's root, where `.magicrc` loads the kit's sky130A technology:
+
+    magic -dnull -noconsole
+    source jisync.tcl
+    jisync::template row12
+    jisync::draw inv_1 -w {mn 0.65 mp 1.0}
+    jisync::views
+
+`jisync::draw` checks the width vector before it paints anything. A vector with an unknown or missing width, a width that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. `jisync::views` and the template's files also run in plain tclsh.
+
+Every generator writes under build/. `make views`, which a developer runs and CI never does, copies build/views/ into the committed folders, and signoff's `rebuilt` check compares the two on every run, so a stale committed view fails.
+
+## Repository
+
+| folder | contents |
+|---|---|
+| jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, views, template, and one procedure per cell in tcl/cells/ |
+| widths/ | each cell's committed width vector |
+| cells/, lef/, lib/, verilog/ | committed schematics, LEF, Liberty and Verilog models, written by the generators |
+| platform/jisync/ | the row's SITE and track file; the rest of the ORFS platform comes with the routed block |
+| signoff/ | signoff's configuration, the locked specification limits, and the pending list |
+| tests/ | the tcltest suite (`tests/all.tcl`), its inputs in tests/cases/ |
+| study/ | short studies behind design decisions |
+| doc/ | the design notes, the design review table and the datasheet |
