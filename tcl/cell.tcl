@@ -110,12 +110,10 @@ proc jisync::check_vector {name vector} {
 proc jisync::widths {name} {
     jisync::known $name
     set path [file join $::jisync::root widths $name.tcl]
-    if {![file readable $path]} {
+    if {![file exists $path]} {
         error "jisync: no committed widths for $name ($path)"
     }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [jisync::read_lines $path "the widths of $name"]
     set body {}
     foreach line $lines {
         if {[string match "#*" [string trim $line]]} continue
@@ -134,6 +132,30 @@ proc jisync::build_dir {args} {
 
 proc jisync::in_magic {} {
     return [expr {[info commands ::magic::tech] ne "" || [info commands ::magic::box] ne ""}]
+}
+
+# An empty cell to paint, also when this session drew it before
+proc jisync::open_cell {full} {
+    if {[::magic::cellname list exists $full] ne "0"} {
+        ::magic::load jisync_scratch -silent
+        ::magic::cellname delete $full
+    }
+    ::magic::load $full -silent
+}
+
+# Write the open cell's GDS, and save its layout by name from the mag
+# folder, which keeps the cell's own name inside the file.
+proc jisync::save_cell {full gds_dir mag_dir} {
+    file mkdir $gds_dir $mag_dir
+    ::magic::select top cell
+    ::magic::gds write [file join $gds_dir $full.gds]
+    set here [pwd]
+    cd $mag_dir
+    set failed [catch {::magic::save $full} message]
+    cd $here
+    if {$failed} {
+        error "jisync: saving $full failed: $message"
+    }
 }
 
 # draw NAME -w VECTOR: paint the cell, write its GDS and its schematic.
@@ -162,27 +184,13 @@ proc jisync::draw {name args} {
 
     set full [jisync::full_name $name]
     set ::jisync::current_ports [jisync::cell_info $name ports]
-    # start from an empty cell, also when this session drew it before
-    if {[::magic::cellname list exists $full] ne "0"} {
-        ::magic::load jisync_scratch -silent
-        ::magic::cellname delete $full
-    }
-    ::magic::load $full -silent
+    jisync::open_cell $full
     ::jisync::cells::${name}::draw $vector
 
     foreach dir {gds mag views/cells} {
         file mkdir [jisync::build_dir {*}$dir]
     }
-    ::magic::select top cell
-    ::magic::gds write [jisync::build_dir gds $full.gds]
-    # save by name from the mag folder, which keeps the cell's own name
-    set here [pwd]
-    cd [jisync::build_dir mag]
-    set failed [catch {::magic::save $full} message]
-    cd $here
-    if {$failed} {
-        error "jisync: saving $full failed: $message"
-    }
+    jisync::save_cell $full [jisync::build_dir gds] [jisync::build_dir mag]
     jisync::write_schematic $name $vector [jisync::build_dir views cells $full.spice]
     return $vector
 }

@@ -35,12 +35,7 @@ proc jisync::schematic_text {name vector} {
 }
 
 proc jisync::write_schematic {name vector path} {
-    set text [jisync::schematic_text $name $vector]
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
+    return [jisync::write_file $path [jisync::schematic_text $name $vector]]
 }
 
 # a width or length as the kit writes it in um, with no trailing zeros

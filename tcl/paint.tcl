@@ -197,6 +197,17 @@ proc jisync::paint::contacts {kind x y1 y2 {style narrow}} {
     return $s
 }
 
+# A source column: its contacts, and its strap run into the rail of its
+# well's supply (VGND under an nFET, VPWR over a pFET).
+proc jisync::paint::source {kind x y1 y2} {
+    lassign [contacts $kind $x $y1 $y2 rail] sx1 sy1 sx2 sy2
+    if {[jisync::device $kind well] eq "p"} {
+        li $sx1 0 $sx2 $sy2
+    } else {
+        li $sx1 $sy1 $sx2 [jisync::rule row_height]
+    }
+}
+
 # A poly contact centred on x y, with its poly pad and li1 pad.
 # Returns the li1 pad as {x1 y1 x2 y2}.
 proc jisync::paint::pcontact {x y} {

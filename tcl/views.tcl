@@ -10,15 +10,24 @@ namespace eval jisync {
     ]
 }
 
-# Read a layout saved by Magic: its rectangles by type and its port labels,
-# in um.
-proc jisync::read_mag {path} {
+# The lines of a file, or an error that says what the file was for
+proc jisync::read_lines {path what} {
     if {![file readable $path]} {
-        error "jisync: no layout $path; draw the cell first"
+        error "jisync: cannot read $what $path"
     }
     set f [open $path]
     set lines [split [read $f] \n]
     close $f
+    return $lines
+}
+
+# Read a layout saved by Magic: its rectangles by type and its port labels,
+# in um.
+proc jisync::read_mag {path} {
+    if {![file exists $path]} {
+        error "jisync: no layout $path; draw the cell first"
+    }
+    set lines [jisync::read_lines $path "the layout"]
     if {[lindex $lines 0] ne "magic"} {
         error "jisync: $path is not a Magic layout"
     }
@@ -490,12 +499,7 @@ proc jisync::liberty_cell {name} {
 
 # SIZE of each macro in a LEF file, as a dict of {width height}
 proc jisync::lef_sizes {path} {
-    if {![file readable $path]} {
-        error "jisync: cannot read the LEF $path"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
+    set lines [jisync::read_lines $path "the LEF"]
     set sizes [dict create]
     set macro ""
     foreach line $lines {

@@ -105,7 +105,6 @@ proc jisync::cells::buf_2::limits {w} {
 }
 
 proc jisync::cells::buf_2::draw {w} {
-    set h [jisync::rule row_height]
     jisync::paint::frame 5
     jisync::paint::body_labels
     set p [plan $w]
@@ -146,14 +145,10 @@ proc jisync::cells::buf_2::draw {w} {
     set g2_pad [jisync::paint::pcontact $c2 $yc]
 
     # rail columns
-    set s [jisync::paint::contacts nfet_01v8 $c1 $ny1 $n2y2 rail]
-    jisync::paint::li [lindex $s 0] 0 [lindex $s 2] [lindex $s 3]
-    set s [jisync::paint::contacts pfet_01v8_hvt $c1 $p2y1 $py2 rail]
-    jisync::paint::li [lindex $s 0] [lindex $s 1] [lindex $s 2] $h
-    set s [jisync::paint::contacts nfet_01v8 $c3 $ny1 $n2y2 rail]
-    jisync::paint::li [lindex $s 0] 0 [lindex $s 2] [lindex $s 3]
-    set s [jisync::paint::contacts pfet_01v8_hvt $c3 $p2y1 $py2 rail]
-    jisync::paint::li [lindex $s 0] [lindex $s 1] [lindex $s 2] $h
+    foreach column [list $c1 $c3] {
+        jisync::paint::source nfet_01v8 $column $ny1 $n2y2
+        jisync::paint::source pfet_01v8_hvt $column $p2y1 $py2
+    }
 
     # n1: both drains, joined on their column, and on to the output gates
     set dn [jisync::paint::contacts nfet_01v8 $c0 $ny1 $n1y2 narrow]

@@ -49,7 +49,6 @@ proc jisync::cells::conb_1::limits {w} {
 }
 
 proc jisync::cells::conb_1::draw {w} {
-    set h [jisync::rule row_height]
     jisync::paint::frame 3
     jisync::paint::body_labels
     set p [plan $w]
@@ -82,10 +81,8 @@ proc jisync::cells::conb_1::draw {w} {
     set lo_pad [jisync::paint::pcontact $xlo $ylo]
 
     # sources to the rails
-    set s [jisync::paint::contacts nfet_01v8 $left $ny1 $ny2 rail]
-    jisync::paint::li [lindex $s 0] 0 [lindex $s 2] [lindex $s 3]
-    set s [jisync::paint::contacts pfet_01v8_hvt $right $py1 $py2 rail]
-    jisync::paint::li [lindex $s 0] [lindex $s 1] [lindex $s 2] $h
+    jisync::paint::source nfet_01v8 $left $ny1 $ny2
+    jisync::paint::source pfet_01v8_hvt $right $py1 $py2
 
     # HI: pFET drain down the left to the nFET gate, widened over the first track
     set dp [jisync::paint::contacts pfet_01v8_hvt $left $py1 $py2 narrow]

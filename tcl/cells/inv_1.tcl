@@ -64,7 +64,6 @@ proc jisync::cells::inv_1::limits {w} {
 }
 
 proc jisync::cells::inv_1::draw {w} {
-    set h [jisync::rule row_height]
     jisync::paint::frame 3
     jisync::paint::body_labels
     lassign [columns] xg xs xd x1 x2
@@ -84,10 +83,8 @@ proc jisync::cells::inv_1::draw {w} {
     jisync::paint::poly $gx $py2 [expr {$gx + $L}] [expr {$py2 + $cap}]
 
     # sources to the rails
-    set s [jisync::paint::contacts nfet_01v8 $xs $ny1 $ny2 rail]
-    jisync::paint::li [lindex $s 0] 0 [lindex $s 2] [lindex $s 3]
-    set s [jisync::paint::contacts pfet_01v8_hvt $xs $py1 $py2 rail]
-    jisync::paint::li [lindex $s 0] [lindex $s 1] [lindex $s 2] $h
+    jisync::paint::source nfet_01v8 $xs $ny1 $ny2
+    jisync::paint::source pfet_01v8_hvt $xs $py1 $py2
 
     # input
     set pad [jisync::paint::pcontact $xg $yc]
