@@ -124,6 +124,16 @@ proc jisync::pc_edge_x {} {
     return [format %.3f [expr {[jisync::rule licon] / 2.0 + [jisync::rule npc_enclosure] + [jisync::rule npc_space] / 2.0}]]
 }
 
+# from a diffusion contact's centre to the centre of the gate beside it
+proc jisync::gate_pitch {} {
+    return [format %.3f [expr {[jisync::rule licon] / 2.0 + [jisync::rule licon_gate] + [jisync::rule gate_length] / 2.0}]]
+}
+
+# from a diffusion contact's centre to the end of its diffusion
+proc jisync::diff_edge {} {
+    return [format %.3f [expr {[jisync::rule licon] / 2.0 + [jisync::rule diff_licon]}]]
+}
+
 proc jisync::on_grid {value} {
     set steps [expr {$value / [jisync::rule grid]}]
     return [expr {abs($steps - round($steps)) < 1e-6}]

@@ -33,12 +33,12 @@ proc jisync::cells::buf_2::topology {w} {
 proc jisync::cells::buf_2::plan {w} {
     set licon [jisync::rule licon]
     set space [jisync::rule li_space]
-    set pitch [expr {$licon / 2.0 + [jisync::rule licon_gate] + [jisync::rule gate_length] / 2.0}]
+    set pitch [jisync::gate_pitch]
     set xa [jisync::pc_edge_x]
     set c0 [expr {$xa + $licon + $space}]
     # the second stage's taller diffusion starts poly_diff_space past gate 1,
     # and the shared column's cuts sit wholly in it
-    set edge [expr {$licon / 2.0 + [jisync::rule diff_licon]}]
+    set edge [jisync::diff_edge]
     set wide [expr {max($pitch, [jisync::rule gate_length] / 2.0 + [jisync::rule poly_diff_space] + $edge)}]
     set yc [jisync::rule gate_contact_y]
     set pad [expr {$licon / 2.0 + [jisync::rule li_pad_end]}]
@@ -113,7 +113,7 @@ proc jisync::cells::buf_2::draw {w} {
     set cap [jisync::rule poly_endcap]
     set half_poly [expr {[jisync::rule poly_width] / 2.0}]
     set half [expr {[jisync::rule li_width] / 2.0}]
-    set edge [expr {[jisync::rule licon] / 2.0 + [jisync::rule diff_licon]}]
+    set edge [jisync::diff_edge]
 
     # diffusion: the first stage's height up to the shared column, the second's from it
     jisync::paint::diff nfet_01v8 [expr {$c0 - $edge}] $ny1 [expr {$c1 + $edge}] $n1y2

@@ -19,7 +19,7 @@ proc jisync::cells::conb_1::topology {w} {
 # down the left to the nFET's gate contact and LO goes up the right to the
 # pFET's, and the two never cross.
 proc jisync::cells::conb_1::plan {w} {
-    set pitch [expr {[jisync::rule licon] / 2.0 + [jisync::rule licon_gate] + [jisync::rule gate_length] / 2.0}]
+    set pitch [jisync::gate_pitch]
     set xg [jisync::pin_x 1]
     set ny1 [jisync::rule ndiff_floor]
     set py2 [jisync::rule pdiff_ceiling]
@@ -55,7 +55,7 @@ proc jisync::cells::conb_1::draw {w} {
     dict with p {}
     set L [jisync::rule gate_length]
     set gx [expr {$xg - $L / 2.0}]
-    set edge [expr {[jisync::rule licon] / 2.0 + [jisync::rule diff_licon]}]
+    set edge [jisync::diff_edge]
     set x1 [expr {$left - $edge}]
     set x2 [expr {$right + $edge}]
     set cap [jisync::rule poly_endcap]

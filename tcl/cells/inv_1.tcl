@@ -17,11 +17,11 @@ proc jisync::cells::inv_1::topology {w} {
 
 # x of the gate, its source and drain columns, and the diffusion
 proc jisync::cells::inv_1::columns {} {
-    set pitch [expr {[jisync::rule licon] / 2.0 + [jisync::rule licon_gate] + [jisync::rule gate_length] / 2.0}]
+    set pitch [jisync::gate_pitch]
     set xg [jisync::pin_x 1]
     set xs [expr {$xg - $pitch}]
     set xd [expr {$xg + $pitch}]
-    set edge [expr {[jisync::rule licon] / 2.0 + [jisync::rule diff_licon]}]
+    set edge [jisync::diff_edge]
     return [list $xg $xs $xd [expr {$xs - $edge}] [expr {$xd + $edge}]]
 }
 
