@@ -137,7 +137,12 @@ worse of the two ratios against the kit flop.
 
 ss_n40C_1v60 joins the tau measurement, the tuning corners and the
 datasheet, with the same ratio limits against the kit flop. The locked
-corners stay as they are.
+corners stay as they are. ``study/corner_tau/run.sh`` times a cross-coupled
+pair of the kit's inv_1 with 2 fF on each node: tau is 1188 ps at ss,
+-40 C, 1.60 V against 68 ps at ss, 125 C, 1.60 V and 38 ps at the typical
+corner, because both devices sit in weak inversion at the balance point
+there. The cold slow corner is therefore the one that binds a
+synchroniser's tau, not ss_125C_1v60.
 
 The four-corner files in lib/corners/ and doc/datasheet_corners.md are
 released only from a commit on which ``make corners`` has passed. A landing

@@ -126,7 +126,7 @@ Second review
      - No corner is cold, slow and at low supply, where the pair's overdrive is least and tau may be worst.
      - medium
      - ss_n40C_1v60 joins the tau measurement, the tuning corners and the datasheet with the same ratio limits. Not built yet.
-     - study/corner_tau, a cross-coupled pair of the kit's inverters at five corners; the tau benches at ss_n40C_1v60, with dfrtp_1.
+     - study/corner_tau, a cross-coupled pair of the kit's inverters at five corners, gave tau 17.6 times larger at ss_n40C_1v60 than at ss_125C_1v60; the tau benches at ss_n40C_1v60, with dfrtp_1.
    * - 5
      - The four-corner files were compared only by a run CI never makes, so stale ss_100C and ff_n40C views could ship with CI green.
      - medium

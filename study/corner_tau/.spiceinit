@@ -1,0 +1,4 @@
+* ngspice settings for this study
+set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
