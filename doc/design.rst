@@ -21,8 +21,12 @@ poly contact sits on the track at y = 1.87 um between the two diffusions.
 An nFET diffusion may then reach 1.595 um (0.34 um below the well) and a
 pFET diffusion start at 2.115 um (0.18 um inside it), and the 0.19 um that
 licon.14 asks between a gate contact and diffusion costs nothing more. nFET
-diffusion starts at 0.235 um and pFET diffusion ends at 3.845 um, so an
-nFET can be up to 1.36 um wide in one finger and a pFET up to 1.73 um.
+diffusion starts at 0.235 um and pFET diffusion ends at 3.845 um. Beside
+a gate contact on the middle track, an nFET can be up to 1.36 um wide in
+one finger, and a pFET up to 1.655 um, because Magic asks 0.235 um from a
+poly contact to P-diffusion (licon.9 with psdm.5a), so the pFET starts at
+2.19 um. Away from gate contacts the well alone lets a pFET reach down to
+2.115 um.
 The well runs 0.19 um past the top and the sides of a cell, which keeps a
 one-site cell's well at its least width of 0.84 um and merges the wells of
 flipped rows.
@@ -111,29 +115,74 @@ Parts not built yet
 -------------------
 
 The second review of the plan raised five cases on parts that are not
-built yet. Each part keeps the rule below, and each stands in
-signoff/pending until it is built.
+built yet, and a review of the rules we wrote for them found more. Each
+part keeps the rules below, and each stands in signoff/pending until it is
+built.
 
-ringcount's alias flag is set from a fixed divider tap that cannot alias,
-bit 8, counted over the same window. The flag is set when that count times
-2^(8 - k) exceeds GATE/2, and the Icarus test runs every k from 0 to 7.
-The plan's rule (count against twice the next bit's count) stays clear
-whenever both bits fold consistently. ``study/alias/alias.tcl`` samples the
-divided ring at the clk edges and shows it: at 400 MHz it leaves k = 0, 1,
-2 and 4 unflagged, and k = 4 reads 124 MHz. The fixed tap flags exactly
-the aliased settings at 400 and 600 MHz (``tests/alias.test``).
+ringcount's alias flag
+~~~~~~~~~~~~~~~~~~~~~~
+
+The flag comes from a fixed divider tap that cannot alias, bit 8, counted
+over the same window. It is set when (that count + 1) times 2^(8 - k)
+exceeds GATE/2, so that a set flag means k is not proven safe for that
+window. The plan's rule (COUNT against twice the next bit's count) stays
+clear whenever both bits fold the same way: at 400 MHz it leaves k = 0, 1,
+2 and 4 unflagged, and k = 4 reads 124 MHz. Without the added count, bit
+8's count runs one short at some starting points and the flag stayed clear
+in 56% of windows at 600 MHz, k = 6 and GATE = 24. ``study/alias/`` holds
+the model and its tables, and ``tests/alias.test`` sweeps bit k's rate
+past half a cycle a clk at every k from 0 to 7 and GATE of 24, 64 and 1024
+over 32 starting points, with no aliased setting unflagged. The flag also
+sets for some safe settings in short windows at low k, which the datasheet
+must say.
+
+The Icarus test of the routed block runs k = 0 to 5 over a window of 64
+clk periods and k = 6 and 7 over 1024, which keeps it near the budget's
+3 x 10^7 ring events.
+
+Constraints of the synchronisers
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 Setup, hold, recovery and removal of a synchroniser with two or three
 stages are judged at the first stage's output node in the extracted
 netlist, with the same 10% push-out criteria at the constrained clock
-edge, and removal as the least delay at which that node stays below 10% of
-the supply through the edge. At Q, a late data edge or a failed reset mask
-shows a clock period later or not at all.
+edge. Removal is the least delay at which that node stays within 10% of
+the supply of its reset level through the edge, with D held at 1. At Q, a
+late data edge or a failed reset mask shows a clock period later or not
+at all.
 
-Tau is measured for the slave latch as well as the master, by the same
-bench launched at the falling CLK edge. The slave's pair widths join the
-width vector, and the tuning score and the ``tau_vs_kit`` figure use the
-worse of the two ratios against the kit flop.
+signoff's arcs check times constraints at the cell's outputs, so it
+cannot see a first-stage push-out. Each synchroniser therefore gets a
+test of our own: at the stated constraint the first-stage node pushes out
+10% or less, and 30% inside it Q is wrong one period later. The arcs items
+of the synchronisers' constraints stand in signoff/pending with that
+reason until signoff can judge them at an inner node.
+
+Tau of the slave latch
+~~~~~~~~~~~~~~~~~~~~~~
+
+A flop's master resolves while CLK is high, and if it is still undecided
+at the falling edge the slave resolves while CLK is low, so the failure
+exponent is (T/2)(1/tau_m + 1/tau_s). The slave's tau cannot come from
+moving D, which the master holds still while CLK is high. Its bench lets
+D settle early and bisects the falling CLK edge (the clock-high width)
+against the arrival of the master's output, places the tail at
+quarter-decade offsets of that edge, and times the slave's loop nodes. Its
+small-signal estimate holds the slave with CLK low. The kit flop's slave
+is measured by the same bench.
+
+The figure that the tuning score and the ``tau_vs_kit`` rows use is
+tau_eff = 2 / (1/tau_m + 1/tau_s) over the kit flop's tau_eff, because a
+score of the worse ratio cannot tell a fast master with a kit-like slave
+from two kit-like latches. The datasheet lists tau_m and tau_s as well.
+The ``tau_ss_ratio`` rows compare the master's fit with the master's
+small-signal estimate. The slave pair is drawn in svt like the master
+pair, and its widths join the vector in a second search started from the
+master's result, so that the first search keeps to its budget of 40
+evaluations.
+
+The cold, slow corner
+~~~~~~~~~~~~~~~~~~~~~
 
 ss_n40C_1v60 joins the tau measurement, the tuning corners and the
 datasheet, with the same ratio limits against the kit flop. The locked
@@ -141,13 +190,44 @@ corners stay as they are. ``study/corner_tau/run.sh`` times a cross-coupled
 pair of the kit's inv_1 with 2 fF on each node: tau is 1188 ps at ss,
 -40 C, 1.60 V against 68 ps at ss, 125 C, 1.60 V and 38 ps at the typical
 corner, because both devices sit in weak inversion at the balance point
-there. The cold slow corner is therefore the one that binds a
-synchroniser's tau, not ss_125C_1v60.
+there.
 
-The four-corner files in lib/corners/ and doc/datasheet_corners.md are
-released only from a commit on which ``make corners`` has passed. A landing
-that changes a cell's layout or widths restores the ``todo:corner`` rows,
-and only a passing ``make corners`` on that commit removes them.
+A ratio against the kit flop does not bind there for an svt pair: the
+review's svt copy of the same pair gave 232 ps at ss, -40 C, a ratio of
+0.2 to the hvt pair, while its absolute tau was nine times its typical
+one. The tuning limit on the largest absolute tau therefore reads the cold
+corner, and the datasheet prints each latch's absolute tau at
+ss_n40C_1v60. The tau bench sets its hold phase and stop time at each
+corner from that corner's tau_ss (at least t0 plus 12 tau_ss), since the
+cold tail resolves 20 to 30 times later than the typical one, and the
+budget counts that simulated time. Its figures go into
+doc/datasheet_corners.md through ``make corners``, which fails when they
+break a limit.
+
+Freshness of the other corners
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Each file in lib/corners/ and doc/datasheet_corners.md carries in its
+first line a hash of what made it: tcl/, widths/, signoff's configuration,
+and the versions of ngspice, Magic and the kit. A test in CI recomputes
+the hash and fails while it differs and no ``todo:corner:stale`` row
+stands in signoff/pending. A release compares the hashes, so a new bench,
+characteriser or kit makes the corner files stale just as a new layout
+does.
+
+Implant cut round an svt pair
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Every cell's HVTP band spans its whole width, and Magic reads a pFET
+under HVTP back as hvt, so the flops' svt pairs need a hole in the band.
+The hole keeps hvtp.4's 0.18 um round the svt gate, stays 0.19 um clear of
+the cell's sides, and leaves a strip of 0.38 um (hvtp.1) at the top edge,
+so that a flipped row's band meets it whole. An svt pFET's diffusion
+therefore ends at 3.52 um, not at 3.845 um, which caps it at 1.33 um in one
+finger. An lvt nFET keeps lvtn 0.38 um from the HVTP band (lvtn.9), so the
+hole over an lvt pair reaches down to y_well. The frame gets an HVTP-hole
+option. Since the hole never reaches the top or bottom edge, a flipped
+row meets whole bands at any shift.
 
 Sign-off
 --------

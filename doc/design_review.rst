@@ -4,8 +4,11 @@ Design review
 The first review read the plan against the requirements, one reviewer
 walking normal operation, one limits and mode changes, and one the
 budgets. The second review read the plan and the specification for cases
-that would mislead the library's user. A finding whose part is not built
-yet names the part that will carry its test, and stands in signoff/pending.
+that would mislead the library's user. The third read the rules that we
+wrote from the second, and the row as drawn, as changes to the
+architecture, and had no part in either. A finding whose part is not
+built yet names the part that will carry its test, and stands in
+signoff/pending.
 
 First review
 ------------
@@ -132,3 +135,71 @@ Second review
      - medium
      - A release needs a passing ``make corners`` on its own commit, and a landing that changes layout or widths restores the todo:corner rows. Not built yet.
      - ``make corners``, not built yet.
+
+Review of the new rules
+-----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - The bit-8 count is coarse in short windows: at 600 MHz, k = 6 and GATE = 24, bit 6 aliases and the flag stayed clear in 56% of windows.
+     - high
+     - One count is added before scaling, (count + 1) x 2^(8 - k) > GATE/2, and the study's divider bits are locked in phase. A set flag means k is not proven safe for that window.
+     - tests/alias.test sweeps every k over three windows and 32 starting points; the Icarus test, with ringcount.
+   * - 2
+     - The slave's tau cannot come from moving D, which the master holds still while CLK is high, so "the same bench" finds no balance point.
+     - high
+     - The slave's bench bisects the falling CLK edge against the master output's arrival, and the kit flop's slave is measured the same way.
+     - The tau benches, with dfrtp_1.
+   * - 3
+     - The worse of two ratios scores a fast master with a kit-like slave the same as two kit-like latches, though the failure exponent differs.
+     - medium
+     - Score tau_eff = 2 / (1/tau_m + 1/tau_s) against the kit's, list both latches, keep the master's fit for tau_ss_ratio, and draw the slave pair in svt.
+     - tests of the score with unequal latches in both orders, with jisync::tune.
+   * - 4
+     - Slave widths in one search take it past 40 evaluations before the step reaches the grid.
+     - medium
+     - The slave is tuned in a second search from the master's result.
+     - The tune budget test, with jisync::tune.
+   * - 5
+     - For an svt pair the cold corner gives the smallest ratio to the kit flop (0.2 in the stand-in) while its absolute tau is nine times the typical one, so the ratio never binds there.
+     - medium
+     - The limit on the largest absolute tau reads the cold corner, and the datasheet prints each latch's absolute tau at ss_n40C_1v60.
+     - make corners, with dfrtp_1.
+   * - 6
+     - The cold tail resolves 20 to 30 times later than the typical one, past a bench timed for tt.
+     - medium
+     - Hold phase and stop time at each corner from its tau_ss, at least t0 plus 12 tau_ss, and the budget counts it.
+     - The tau benches, with dfrtp_1.
+   * - 7
+     - signoff's arcs check times constraints at the outputs, so it cannot see a first-stage push-out.
+     - medium
+     - A test of our own for each synchroniser at and 30% inside each constraint, and the synchronisers' constraint arcs stand in signoff/pending with that reason. Removal is stated with D at 1 and the node within 10% of its reset level.
+     - The synchroniser tests, with sync2rtp_1.
+   * - 8
+     - A new bench, characteriser or kit changes the corner figures without touching layout or widths, and a file cannot name the commit that holds it.
+     - medium
+     - Each corner file carries a hash of what made it, and a CI test fails while it differs and no todo:corner:stale row stands.
+     - make corners, not built yet.
+   * - 9
+     - Whole-width HVTP turns an svt pair into hvt, and a hole reaching the row edge meets a flipped row's hole diagonally (0.02 um at a two-site shift).
+     - medium
+     - The hole stays 0.19 um from the sides and leaves 0.38 um at the top edge, so an svt pFET ends at 3.52 um, and the lvt hole reaches y_well.
+     - signoff drc and abutment on dfrtp_1.
+   * - 10
+     - The notes said a pFET could be 1.73 um beside the middle gate contact, where Magic asks 0.235 um from the contact and it can be 1.655 um.
+     - low
+     - The notes are corrected. inv_1's widest mp (1.645 um, from 2.2 um) is inside it and was drawn clean.
+     - tests/cells.test (the inv_1 limit), and the drawn extremes in doc/design.rst.
+   * - 11
+     - The Icarus test at every k over 1024 clks is eight times the budget's ring events.
+     - low
+     - k = 0 to 5 over 64 clks, k = 6 and 7 over 1024.
+     - The Icarus test, with ringcount.
