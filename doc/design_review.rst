@@ -113,7 +113,7 @@ Second review
    * - 1
      - ringcount's alias flag compared COUNT with twice the next bit's count, and both bits fold consistently: at 400 MHz, k = 0, 1, 2 and 4 read wrong with the flag clear (k = 4 reads 124 MHz).
      - high
-     - The flag comes from bit 8 counted over the same window, set when that count times 2^(8 - k) exceeds GATE/2. Not built yet.
+     - The flag comes from bit 8 counted over the same window, set when (that count + 1) times 2^(8 - k) exceeds GATE/2 (the added count is the third review's, finding 1). Not built yet.
      - study/alias/alias.tcl and tests/alias.test now; the Icarus test at every k from 0 to 7, with ringcount.
    * - 2
      - Setup, hold, recovery and removal of sync2rtp_1 and sync3rtp_1 were judged at Q, where a first-stage violation shows a period later or not at all, so the Liberty window shrank to the bare metastable point.
