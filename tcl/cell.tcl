@@ -187,9 +187,6 @@ proc jisync::draw {name args} {
     jisync::open_cell $full
     ::jisync::cells::${name}::draw $vector
 
-    foreach dir {gds mag views/cells} {
-        file mkdir [jisync::build_dir {*}$dir]
-    }
     jisync::save_cell $full [jisync::build_dir gds] [jisync::build_dir mag]
     jisync::write_schematic $name $vector [jisync::build_dir views cells $full.spice]
     return $vector

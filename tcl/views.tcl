@@ -77,7 +77,6 @@ proc jisync::read_mag {path} {
                 if {![llength $labels]} {
                     error "jisync: $path:$number: port line before any label"
                 }
-                set last [lindex $labels end]
                 lset labels end 3 [lrange $words 1 end]
             }
             string {
