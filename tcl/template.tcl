@@ -38,6 +38,10 @@ proc jisync::tech_lef_text {{source ""}} {
         }
         if {[regexp {^\s*SITE\s+(\S+)\s*$} $line -> site]} {
             set in_site $site
+            # the kit's comment over its site goes with it
+            while {[string match "#*" [string trim [lindex $out end]]] && [llength $out] > 1} {
+                set out [lrange $out 0 end-1]
+            }
             if {!$replaced} {
                 set site_lines [lrange [split [jisync::site_text] \n] 1 end-1]
                 lappend out {*}$site_lines
