@@ -17,16 +17,22 @@ test alias-plan-misses-k4 {the plan's rule leaves the flag clear at k = 4} -body
     alias::plan_flag [alias::rate0 400e6 1.024e6] 1024 4
 } -result 0
 
-test alias-locked {bit k + 1 changes only where bit k falls, as in a binary counter} -body {
-    set rate0 [alias::rate0 400e6 1.024e6]
-    set bad 0
-    for {set n 1} {$n < 2000} {incr n} {
+# Bit 0 at 0.013 cycles a clk is seen at every edge of the clk, so each of
+# its falls shows; bit 1 must move at those falls only, and at every other one.
+test alias-locked {bit 1 moves only where bit 0 falls, and at half of its falls, as in a binary counter} -body {
+    set rate0 0.013
+    set stray 0
+    set falls 0
+    set moves 0
+    for {set n 1} {$n < 4000} {incr n} {
         set fell [expr {[alias::level $rate0 0 [expr {$n - 1}] 0.5] && ![alias::level $rate0 0 $n 0.5]}]
         set moved [expr {[alias::level $rate0 1 [expr {$n - 1}] 0.5] != [alias::level $rate0 1 $n 0.5]}]
-        if {$moved && !$fell} { incr bad }
+        incr falls $fell
+        incr moves $moved
+        if {$moved && !$fell} { incr stray }
     }
-    set bad
-} -result 0
+    list $stray [expr {abs(2 * $moves - $falls) <= 1}] [expr {$falls > 40}]
+} -result {0 1 1}
 
 # just past the limit: bit k at 0.51 to 0.8 cycles a clk, every k, three windows, 32 starts
 test alias-tap-past {the fixed tap flags every aliased setting, at every k and window} -body {
