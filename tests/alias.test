@@ -18,8 +18,8 @@ test alias-plan-misses-k4 {the plan's rule leaves the flag clear at k = 4} -body
 } -result 0
 
 # Bit 0 at 0.013 cycles a clk is seen at every edge of the clk, so each of
-# its falls shows; bit 1 must move at those falls only, and at every other one.
-test alias-locked {bit 1 moves only where bit 0 falls, and at half of its falls, as in a binary counter} -body {
+# its falls shows; bit 1 must toggle at each of those falls and nowhere else.
+test alias-locked {bit 1 toggles exactly where bit 0 falls, as in a binary counter} -body {
     set rate0 0.013
     set stray 0
     set falls 0
@@ -31,7 +31,7 @@ test alias-locked {bit 1 moves only where bit 0 falls, and at half of its falls,
         incr moves $moved
         if {$moved && !$fell} { incr stray }
     }
-    list $stray [expr {abs(2 * $moves - $falls) <= 1}] [expr {$falls > 40}]
+    list $stray [expr {$moves == $falls}] [expr {$falls > 40}]
 } -result {0 1 1}
 
 # just past the limit: bit k at 0.51 to 0.8 cycles a clk, every k, three windows, 32 starts
