@@ -3,7 +3,7 @@ namespace eval jisync {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {rules cell netlist paint views template} {
+foreach part {files rules cell netlist paint views template} {
     source [file join $::jisync::root tcl $part.tcl]
 }
 foreach part [lsort [glob -nocomplain [file join $::jisync::root tcl cells *.tcl]]] {

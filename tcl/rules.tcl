@@ -156,12 +156,7 @@ proc jisync::tap_spacing {{techfile ""}} {
     if {$techfile eq ""} {
         set techfile [file join [jisync::pdk_root] sky130A libs.tech magic sky130A.tech]
     }
-    if {![file readable $techfile]} {
-        error "jisync: cannot read the technology file $techfile"
-    }
-    set f [open $techfile]
-    set text [read $f]
-    close $f
+    set text [join [jisync::read_lines $techfile "the technology file"] \n]
     set found {}
     foreach rule {LU.2 LU.3} {
         set pattern "<\\s*(\[0-9.\]+)\\s*um\\s*\\([string map {. \\.} $rule]\\)"

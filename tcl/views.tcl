@@ -10,17 +10,6 @@ namespace eval jisync {
     ]
 }
 
-# The lines of a file, or an error that says what the file was for
-proc jisync::read_lines {path what} {
-    if {![file readable $path]} {
-        error "jisync: cannot read $what $path"
-    }
-    set f [open $path]
-    set lines [split [read $f] \n]
-    close $f
-    return $lines
-}
-
 # Read a layout saved by Magic: its rectangles by type and its port labels,
 # in um.
 proc jisync::read_mag {path} {
@@ -537,14 +526,6 @@ proc jisync::datasheet_text {} {
     }
     lappend lines ""
     return [join $lines \n]
-}
-
-proc jisync::write_file {path text} {
-    file mkdir [file dirname $path]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
 }
 
 # views ?CELL ...?: write every view of the library into build/views. The
