@@ -64,7 +64,7 @@ proc jisync::template_files {} {
     set written {}
     lappend written [jisync::write_file [jisync::build_dir views platform jisync [jisync::rule site_name].lef] [jisync::site_text]]
     lappend written [jisync::write_file [jisync::build_dir views platform jisync make_tracks.tcl] [jisync::tracks_text]]
-    lappend written [jisync::write_file [jisync::build_dir template jisync.tlef] [jisync::tech_lef_text]]
+    lappend written [jisync::write_file [jisync::build_dir template jisync_tech.tlef] [jisync::tech_lef_text]]
     return $written
 }
 

@@ -72,7 +72,7 @@ test pdk-root-unset-template {the template fails without PDK_ROOT and writes no 
     set dir [fresh_build]
 } -body {
     list [catch {jisync::template_files} message] [string match "*PDK_ROOT is not set*" $message] \
-        [file exists [file join $dir template jisync.tlef]]
+        [file exists [file join $dir template jisync_tech.tlef]]
 } -cleanup {
     set ::env(PDK_ROOT) $saved
     restore_build
