@@ -4,11 +4,13 @@ MAGIC   ?= magic -dnull -noconsole
 TCLSH   ?= tclsh
 SIGNOFF ?= signoff
 STAGE   := scripts/stage.sh
+BLOCK   := $(STAGE) block $(TCLSH) scripts/jisync.tcl 'jisync::block ringcount'
+RING    := $(STAGE) ring $(TCLSH) scripts/jisync.tcl 'jisync::ring_frequency ringcount'
 
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup library template cells views check test signoff pending clean
+.PHONY: all setup library template cells views block ring check test signoff pending clean
 
 all: library
 
@@ -24,6 +26,14 @@ template: setup
 cells: setup
 	$(STAGE) draw env JISYNC_DO='foreach name $$::jisync::library { jisync::draw $$name }' $(MAGIC) tcl/batch.tcl </dev/null
 
+# ringcount through ORFS on platform/jisync, into build/block/ringcount
+block: library
+	$(BLOCK)
+
+# the routed ring in ngspice at both CI corners
+ring: block
+	$(RING)
+
 # A developer's step, never CI's: the committed views become those just built.
 views: library
 	scripts/commit_views.sh
@@ -31,9 +41,11 @@ views: library
 check: setup
 	$(STAGE) tests $(TCLSH) tests/all.tcl
 
-# Our tests and signoff both run, and either failing fails the target.
+# The block, our tests and signoff all run, and any of them failing fails
+# the target. signoff still runs after a failed block, to report the rest.
 test: library
 	@status=0; \
+	{ $(BLOCK) && $(RING); } || status=1; \
 	$(MAKE) --no-print-directory check || status=1; \
 	$(MAKE) --no-print-directory signoff || status=1; \
 	exit $$status

@@ -4,6 +4,8 @@ set -u
 need=()
 command -v tclsh >/dev/null 2>&1 || need+=(tcl)
 command -v make >/dev/null 2>&1 || need+=(make)
+# ORFS times each of its steps with GNU time
+[ -x /usr/bin/time ] || need+=(time)
 if [ ${#need[@]} -gt 0 ]; then
     sudo=""
     [ "$(id -u)" = 0 ] || sudo=sudo
@@ -14,7 +16,7 @@ if [ ${#need[@]} -gt 0 ]; then
 fi
 
 status=0
-for tool in magic netgen klayout ngspice signoff; do
+for tool in magic netgen klayout ngspice yosys openroad signoff; do
     if ! command -v "$tool" >/dev/null 2>&1; then
         echo "setup: $tool is not on PATH; it comes with the machine, not from a package" >&2
         status=1

@@ -1,0 +1,139 @@
+# routed blocks through ORFS on platform/jisync
+
+namespace eval jisync {
+    # the files a routed block leaves in build/block/NAME
+    variable block_results {6_final.odb 6_final.gds 6_final.v 6_final.def 6_final.spef 6_final.sdc}
+}
+
+proc jisync::block_source {name args} {
+    if {![info exists ::jisync::blocks]} {
+        set ::jisync::blocks [file join $::jisync::root blocks]
+    }
+    return [file join $::jisync::blocks $name {*}$args]
+}
+
+proc jisync::flow_home {} {
+    if {[info exists ::env(FLOW_HOME)] && $::env(FLOW_HOME) ne ""} {
+        set flow $::env(FLOW_HOME)
+    } else {
+        set flow /opt/orfs/flow
+    }
+    if {![file readable [file join $flow Makefile]]} {
+        error "jisync: no ORFS flow at FLOW_HOME=$flow"
+    }
+    return $flow
+}
+
+# Cell names of a Liberty file, or an error when it holds none
+proc jisync::liberty_cells {path} {
+    set text [join [jisync::read_lines $path "the Liberty"] \n]
+    regsub -all {/\*.*?\*/} $text {} text
+    if {![regexp {^\s*library\s*\(} $text]} {
+        error "jisync: $path is not a Liberty library"
+    }
+    set cells [regexp -all -inline {\n\s*cell\s*\(\s*"?([A-Za-z0-9_]+)"?\s*\)} $text]
+    set names {}
+    foreach {- cell} $cells {
+        lappend names $cell
+    }
+    if {![llength $names]} {
+        error "jisync: $path holds no cell"
+    }
+    return $names
+}
+
+# Cells that a Verilog netlist instantiates from the library
+proc jisync::netlist_cells {path} {
+    set text [join [jisync::read_lines $path "the block's netlist"] \n]
+    if {![regexp {\mmodule\s+\w+} $text] || ![regexp {\mendmodule\M} $text]} {
+        error "jisync: $path holds no Verilog module"
+    }
+    return [lsort -unique [regexp -all -inline {\mjisync__[A-Za-z0-9_]+} $text]]
+}
+
+# Check what the flow reads before it runs: the block's RTL, and for every
+# cell it instantiates a LEF macro, a Liberty cell and a GDS. Returns the
+# cells of the library that the block must place.
+proc jisync::block_inputs {name} {
+    set rtl [jisync::block_source $name $name.v]
+    foreach path [list [jisync::block_source $name config.mk] $rtl [jisync::block_source $name $name.sdc]] {
+        if {![file exists $path]} {
+            error "jisync: block $name has no [file tail $path] ($path)"
+        }
+    }
+    set used [jisync::netlist_cells $rtl]
+
+    set tech [jisync::build_dir template jisync_tech.tlef]
+    if {![file exists $tech] || [file size $tech] == 0} {
+        error "jisync: no technology LEF $tech; run jisync::template row12 first"
+    }
+    set lef [jisync::build_dir views lef jisync.lef]
+    set macros [dict keys [jisync::lef_sizes $lef]]
+    set lib [jisync::build_dir views lib jisync__tt_025C_1v80.lib]
+    set lib_cells [jisync::liberty_cells $lib]
+
+    set needed [lsort -unique [concat $used [lmap cell $::jisync::library {jisync::full_name $cell}]]]
+    foreach full $needed {
+        if {$full ni $macros} {
+            error "jisync: block $name needs $full, which $lef does not hold"
+        }
+        if {$full ni $lib_cells} {
+            error "jisync: block $name needs $full, which $lib does not hold"
+        }
+        set gds [jisync::build_dir gds $full.gds]
+        if {![file exists $gds] || [file size $gds] == 0} {
+            error "jisync: block $name needs the GDS of $full, and $gds is missing or empty"
+        }
+    }
+    return $needed
+}
+
+# block NAME: synthesis, place and route and the merged GDS through ORFS,
+# into build/block/NAME. The folder is emptied first, so a run that stops
+# leaves no GDS behind.
+proc jisync::block {name} {
+    if {![file isdirectory [jisync::block_source $name]]} {
+        error "jisync: unknown block '$name' (no folder [jisync::block_source $name])"
+    }
+    set out [jisync::build_dir block $name]
+    file delete -force $out
+    jisync::block_inputs $name
+    set flow [jisync::flow_home]
+    jisync::pdk_root
+
+    file mkdir $out
+    set log [file join $out flow.log]
+    set config [jisync::block_source $name config.mk]
+    set command [list make -f [file join $flow Makefile] DESIGN_CONFIG=$config \
+                     WORK_HOME=[file normalize $out] JISYNC_BUILD=[file normalize [jisync::build_dir]] \
+                     NUM_CORES=[jisync::cores]]
+    if {[catch {exec {*}$command >& $log} message]} {
+        error "jisync: the flow for $name stopped; the last lines of $log:\n[jisync::tail $log 15]"
+    }
+
+    set results [file join $out results jisync $name base]
+    set written {}
+    foreach file $::jisync::block_results {
+        set path [file join $results $file]
+        if {![file exists $path]} {
+            error "jisync: the flow for $name left no $file; see $log"
+        }
+        file copy -force $path [file join $out $file]
+        lappend written [file join $out $file]
+    }
+    return $written
+}
+
+proc jisync::cores {} {
+    if {[catch {exec nproc} count] || ![string is integer -strict $count]} {
+        return 1
+    }
+    return $count
+}
+
+proc jisync::tail {path count} {
+    if {[catch {jisync::read_lines $path "the log"} lines]} {
+        return ""
+    }
+    return [join [lrange $lines end-$count end] \n]
+}

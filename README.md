@@ -2,18 +2,20 @@
 
 jisync is a SKY130 standard-cell library around synchroniser flip-flops, drawn on a 12-track row of our own (jisync12t, 0.46 by 4.08 um). It is a Tcl package that runs inside Magic: every cell is a Tcl procedure that paints its layout from a width vector, and the same package writes the cell's schematic, LEF, Verilog and Liberty. The library serves the timing owner of a test chip that counts free-running ring oscillators against a slow clock.
 
-The first cells are drawn and signed off in layout: inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. The flip-flops, the characteriser and the routed test block come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
+The first cells are drawn and signed off in layout: inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. They are placed and routed in the first part of the test block ringcount, a ring of 31 inv_1, through OpenROAD-flow-scripts on our own platform, and the routed ring is simulated in ngspice. The flip-flops and the characteriser come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
 
 ## Building and testing
 
 On a fresh machine of the project's kind, two commands do everything, set-up included:
 
     make          # the main job: the row template and every cell drawn, with its views, under build/
-    make test     # the build, the project's tests, and signoff run on the library
+    make test     # the build, the routed block and its ring, the project's tests, and signoff run on the library
 
 `make test` ends with `signoff run signoff/jisync.toml`. The project needs `signoff`, the sign-off command installed on the machine, and only its last line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The tests end with a line of the form `N passed, N failed`.
 
-The build uses the machine's Magic, Netgen, KLayout, ngspice and ORFS, the sky130A kit under `PDK_ROOT` (default /opt/pdk), and Debian's `make` and `tcl`, which `make` installs when they are missing. CI runs `.ci/run`, which installs those packages, runs `make test` with an empty HOME, and prints the minutes of each stage and the pending list.
+The build uses the machine's Magic, Netgen, KLayout, ngspice, Yosys, OpenROAD and ORFS (under `FLOW_HOME`, default /opt/orfs/flow), the sky130A kit under `PDK_ROOT` (default /opt/pdk), and Debian's `make`, `tcl` and `time`, which `make` installs when they are missing. CI runs `.ci/run`, which installs those packages, runs `make test` with an empty HOME, and prints the wall and CPU minutes of each stage and the pending list.
+
+`make block` routes ringcount into build/block/ringcount/ and `make ring` simulates its ring. Both run inside `make test`.
 
 ## Using the package in Magic
 
@@ -24,6 +26,9 @@ Start Magic in the project's root, where `.magicrc` loads the kit's sky130A tech
     jisync::template row12
     jisync::draw inv_1 -w {mn 0.65 mp 1.0}
     jisync::views
+    jisync::block ringcount
+
+`jisync::block ringcount` runs Yosys, OpenROAD place and route and the GDS merge through ORFS, with a fixed seed, and leaves the routed database, GDS, netlist and parasitics in build/block/ringcount/. It checks first that the block's RTL and every cell's LEF, Liberty and GDS are there, and stops with a message and no GDS when one is missing or empty.
 
 `jisync::draw` checks the width vector before it paints anything. A vector with an unknown or missing width, a width that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. `jisync::views` and the template's files also run in plain tclsh.
 
@@ -36,7 +41,8 @@ Every generator writes under build/. `make views`, which a developer runs and CI
 | jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, views, template, and one procedure per cell in tcl/cells/ |
 | widths/ | each cell's committed width vector |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF, Liberty and Verilog models, written by the generators |
-| platform/jisync/ | the row's SITE and track file; the rest of the ORFS platform comes with the routed block |
+| platform/jisync/ | the ORFS platform of the row: config.mk, SITE, tracks, power grid, taps, dont_touch and RC settings; point PLATFORM_DIR at it after `make library` |
+| blocks/ | the test block ringcount: RTL, SDC and ORFS configuration |
 | signoff/ | signoff's configuration, the locked specification limits, and the pending list |
 | tests/ | the tcltest suite (`tests/all.tcl`), its inputs in tests/cases/ |
 | study/ | short studies behind design decisions |
