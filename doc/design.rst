@@ -111,6 +111,104 @@ rail column, and the first stage's output enters that loop from the left.
 A four-site buf_2 would need a met1 net inside the cell, which we left for
 a later drive.
 
+Platform and the routed block
+-----------------------------
+
+``platform/jisync`` is an ORFS platform in the usual shape: ``config.mk``
+and one small Tcl file a step. A block points ``PLATFORM_DIR`` at it after
+``make library`` has written the technology LEF, the cell LEF, the Liberty
+and the GDS under ``build/``, which ``config.mk`` finds through
+``JISYNC_BUILD``. The technology LEF is the kit's sky130_fd_sc_hd one with
+our site, and is named ``jisync_tech.tlef`` because OpenROAD names a LEF
+library after its file and would otherwise meet ``jisync.lef`` twice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - file
+     - step
+   * - config.mk
+     - cells, site, layers, special cells, and the kit's RC rules for
+       extraction (rules.openrcx.sky130A.nom.calibre)
+   * - make_tracks.tcl
+     - tracks at the kit's pitches, written by ``jisync::template``
+   * - tapcell.tcl
+     - taps at the latch-up distance read by ``jisync::tap_spacing``
+   * - pdn.tcl, supplies.tcl
+     - met1 rails on every row, met4 and met5 straps, and every cell's
+       VPWR, VPB, VGND and VNB on the block's VPWR and VGND
+   * - dont_touch.tcl
+     - the instances and nets a block names in ``JISYNC_DONT_TOUCH`` and
+       ``JISYNC_DONT_TOUCH_NETS``, marked before floorplanning
+   * - no_clock.tcl
+     - clock-tree synthesis in a block whose SDC has no clock
+   * - setRC.tcl, fastroute.tcl
+     - wire RC from the technology LEF for estimates, routing layers
+
+The tap cell is jisync__tapvpwrvgnd_1, the filler jisync__fill_1, the tie
+jisync__conb_1 (HI and LO) and the buffer jisync__buf_2. tapcell staggers
+the taps of neighbouring rows, so along each well strip that two flipped
+rows share there is a tap about every tap distance. We give it the
+latch-up figure (15 um) less one tap width, 14.54 um, and signoff's routed
+check runs Magic's latch-up rules over the whole block. The KLayout layer
+map of the stream-out is the sky130hd platform's, read from ``FLOW_HOME``.
+
+Three steps of ORFS needed our own hooks, each set in ``config.mk`` with
+``?=`` so that a block can replace it:
+
+* ``set_dont_touch`` keeps buffering, resizing and tie repair off an
+  instance, and ``global_connect`` skips a marked instance as well.
+  ``dont_touch.tcl`` therefore connects the supplies before it marks.
+* ORFS's CTS step always calls ``clock_tree_synthesis``, which stops on a
+  buffer with no ``max_capacitance`` in its Liberty. Our Liberty has none
+  until the characteriser lands, and the ring's block has no clock, so
+  ``no_clock.tcl`` replaces the call with a note when the SDC defines no
+  clock. The first flop brings a clock, and with it the characterised
+  limits that CTS needs.
+* With no slew limit in any Liberty or SDC, OpenROAD's report of the worst
+  slew check divided by an unset limit and stopped the flow in two of five
+  runs from Magic. ringcount's SDC states the kit's own limit of 1.5 ns.
+
+ringcount, first part
+~~~~~~~~~~~~~~~~~~~~~
+
+The first part of ringcount is its ring. ``blocks/ringcount/ringcount.v``
+writes 31 jisync__inv_1 by name (``ring_inv00`` to ``ring_inv30``, with
+``ring_invK`` driving net ``ring_n(K+1)``), a jisync__buf_2 ``ring_buf``
+from ``ring_n00`` to the pin ``ring_div``, and a jisync__conb_1 ``tie``
+whose HI drives the pin ``present``. ``present`` reads 1 whenever the block
+is powered, so a tester can tell a dead block from a stopped ring, and it
+keeps the tie cell in the block. Every one of these instances and the ring
+nets are dont_touch. The SDC breaks the ring's timing loop at
+``ring_inv30``, so that every tool sees the same acyclic graph.
+Placement is driven by wire length alone (``GPL_TIMING_DRIVEN = 0``),
+because with no clock there is no path to weigh, and timing-driven
+placement on the unbroken loop did not finish.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - function
+   * - ring_div
+     - out
+     - the ring through jisync__buf_2; inv_4 and the divider take its
+       place later
+   * - present
+     - out
+     - 1 from jisync__conb_1 while the block is powered
+
+``jisync::block ringcount`` (``make block``) empties
+``build/block/ringcount``, checks that the RTL names only drawn cells and
+that every cell has its LEF macro, Liberty cell and GDS, runs ORFS with
+``OR_SEED = 1``, and copies the final database, GDS, netlist, DEF, SPEF
+and SDC to the top of that folder, where signoff's ``[routed]`` reads
+them. A missing or empty input stops it with a message before the flow
+starts, and the emptied folder leaves no GDS behind. Once the SDC held the
+slew limit, eight runs in a row from Magic finished and gave the same DEF
+as the runs before it.
+
 Parts not built yet
 -------------------
 
@@ -233,7 +331,8 @@ Sign-off
 --------
 
 ``signoff run signoff/jisync.toml`` passes lock, drc, abutment, lvs, pex,
-lef, original, logic and rebuilt on the five cells. The liberty and arcs
-items of inv_1 and buf_2 wait for the characteriser, the spec rows wait
-for the flops and their benches, and routed waits for the first block.
-Each stands in signoff/pending with its reason.
+lef, original, logic and rebuilt on the five cells, and routed on
+ringcount's first part, which holds all five and passes Magic's and
+KLayout's DRC and LVS as a whole. The liberty and arcs items of inv_1 and
+buf_2 wait for the characteriser, and the spec rows wait for the flops and
+their benches. Each stands in signoff/pending with its reason.
