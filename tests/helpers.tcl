@@ -15,6 +15,15 @@ proc restore_build {} {
     set ::jisync::build [file join $::jisync::root build]
 }
 
+# A file of the test's own in the scratch folder
+proc write_case {name text} {
+    set path [file join [tcltest::configure -tmpdir] $name]
+    set f [open $path w]
+    puts -nonewline $f $text
+    close $f
+    return $path
+}
+
 proc files_under {dir} {
     set found {}
     foreach entry [glob -nocomplain -directory $dir *] {

@@ -1,28 +1,23 @@
 # the ring bench of a routed block
 
 set ::ring_cases [file join $::cases ring]
+set ::ring_fixtures [file join $::jisync_root tests fixtures ring]
 
+# A case of ours or a fixture taken from a run, by name
 proc ring_case_text {name} {
-    set f [open [file join $::ring_cases $name]]
-    set text [read $f]
-    close $f
-    return $text
-}
-
-proc ring_write {name text} {
-    set path [file join [tcltest::configure -tmpdir] $name]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
+    set path [file join $::ring_fixtures $name]
+    if {![file exists $path]} {
+        set path [file join $::ring_cases $name]
+    }
+    return [join [jisync::read_lines $path "the case $name"] \n]
 }
 
 # The case inputs, with some replaced
 proc ring_inputs {args} {
     set inputs [dict create \
-        netlist [file join $::ring_cases ring.v] \
+        netlist [file join $::ring_fixtures ring.v] \
         spef [file join $::ring_cases ring.spef.in] \
-        sdc [file join $::ring_cases ring.sdc] \
+        sdc [file join $::ring_fixtures ring.sdc] \
         models [file join $::env(PDK_ROOT) sky130A libs.tech combined sky130.lib.spice] \
         extracted $::ring_cases]
     foreach {key value} $args {
@@ -85,37 +80,37 @@ test ring-spef-one-net {with its neighbour out of the deck, every coupling cap o
 } -result {{Ra_net_1 u1:Y a_net:2 20} {Ra_net_2 a_net:2 u2:A 15} {Ca_net_1 u1:Y 0 1.25e-15} {Ca_net_2 a_net:2 0 1.5e-15} {Ca_net_3 u2:A 0 5e-16} {Ca_net_4 a_net:2 0 2.5e-16}}
 
 test ring-spef-garbled {a line inside a D_NET that cannot be read fails with its line number} -body {
-    jisync::read_spef [ring_write garbled.spef [string map {"2 *1:2 1.5\n" "2 *1:2 1.5 0.2 9\n"} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case garbled.spef [string map {"2 *1:2 1.5\n" "2 *1:2 1.5 0.2 9\n"} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*garbled.spef:23: cannot read '2 \\*1:2 1.5 0.2 9' in net a_net"
 
 test ring-spef-not-number {a cap that is no number fails with its line number} -body {
-    jisync::read_spef [ring_write garbled.spef [string map {"1 *4:Y 1.25\n" "1 *4:Y 1.2.5\n"} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case garbled.spef [string map {"1 *4:Y 1.25\n" "1 *4:Y 1.2.5\n"} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*garbled.spef:22: '1.2.5' is not a number"
 
 test ring-spef-unmapped {a node not in the name map fails with its line number} -body {
-    jisync::read_spef [ring_write unmapped.spef [string map {"1 *6:A 1.0\n" "1 *9:A 1.0\n"} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case unmapped.spef [string map {"1 *6:A 1.0\n" "1 *9:A 1.0\n"} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*unmapped.spef:36: node \\*9:A: \\*9 is not in the name map"
 
 test ring-spef-no-end {a D_NET without *END before the next fails with the next's line number} -body {
-    jisync::read_spef [ring_write noend.spef [string map {"*END\n\n*D_NET *2" "\n\n*D_NET *2"} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case noend.spef [string map {"*END\n\n*D_NET *2" "\n\n*D_NET *2"} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*noend.spef:31: \\*D_NET before the \\*END of net a_net (opened at line 17)"
 
 test ring-spef-no-last-end {a last D_NET without *END fails with its line number} -body {
     set text [ring_case_text small.spef.in]
-    jisync::read_spef [ring_write noend.spef [string range $text 0 end-5]]
+    jisync::read_spef [write_case noend.spef [string range $text 0 end-5]]
 } -returnCodes error -match glob -result "*noend.spef:31: net b_net has no \\*END"
 
 test ring-spef-no-unit {a SPEF without *C_UNIT fails} -body {
-    jisync::read_spef [ring_write nounit.spef [string map {"*C_UNIT 1 FF\n" ""} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case nounit.spef [string map {"*C_UNIT 1 FF\n" ""} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*nounit.spef:*a cap before \\*C_UNIT"
 
 test ring-spef-bad-unit {a unit jisync does not know fails} -body {
-    jisync::read_spef [ring_write badunit.spef [string map {"*R_UNIT 1 KOHM" "*R_UNIT 1 MILLIOHM"} [ring_case_text small.spef.in]]]
+    jisync::read_spef [write_case badunit.spef [string map {"*R_UNIT 1 KOHM" "*R_UNIT 1 MILLIOHM"} [ring_case_text small.spef.in]]]
 } -returnCodes error -match glob -result "*badunit.spef:7: cannot read the unit*"
 
 test ring-spef-coupling-mismatch {a coupling cap that its two nets give differently fails} -body {
     set text [string map {"3 *37:A *38:A 0.00004\n*RES\n1 *37:Y" "3 *37:A *38:A 0.00005\n*RES\n1 *37:Y"} [ring_case_text ring.spef.in]]
-    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [ring_write mismatch.spef $text]]
+    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [write_case mismatch.spef $text]]
 } -returnCodes error -match glob -result "*coupling between ring_inv01:A and ring_inv02:A is 4e-17 F in ring_n01 but 5e-17 F in ring_n02"
 
 test ring-spef-missing {a missing SPEF fails} -body {
@@ -131,17 +126,17 @@ proc ring_spef_without {index} {
 }
 
 test ring-net-missing {a ring net with no D_NET fails, naming the net} -body {
-    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [ring_write missing_net.spef [ring_spef_without 10]]]
+    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [write_case missing_net.spef [ring_spef_without 10]]]
 } -returnCodes error -match glob -result "*has no \\*D_NET for net ring_n07"
 
 test ring-load-net-missing {the tap buffer's output net with no D_NET fails, naming the net} -body {
-    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [ring_write missing_div.spef [ring_spef_without 2]]]
+    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs spef [write_case missing_div.spef [ring_spef_without 2]]]
 } -returnCodes error -match glob -result "*has no \\*D_NET for net ring_div"
 
 # netlist and ring
 
 test ring-order {the case ring, in order from ring_inv00} -body {
-    set ring [jisync::find_ring [jisync::read_netlist [file join $::ring_cases ring.v]]]
+    set ring [jisync::find_ring [jisync::read_netlist [file join $::ring_fixtures ring.v]]]
     list [llength $ring] [lindex $ring 0] [lindex $ring 1] [lindex $ring end]
 } -result {31 {ring_inv00 ring_n00 ring_n01} {ring_inv01 ring_n01 ring_n02} {ring_inv30 ring_n30 ring_n00}}
 
@@ -150,47 +145,47 @@ test ring-netlist-missing {a missing netlist fails} -body {
 } -returnCodes error -match glob -result "*cannot read the routed netlist*no_such.v"
 
 test ring-netlist-no-module {a netlist with no module fails} -body {
-    jisync::read_netlist [ring_write nomodule.v "hello there;\n"]
+    jisync::read_netlist [write_case nomodule.v "hello there;\n"]
 } -returnCodes error -match glob -result "*nomodule.v holds no module"
 
 test ring-netlist-cut {a netlist cut short of endmodule fails} -body {
     set text [ring_case_text ring.v]
-    jisync::read_netlist [ring_write cut.v [string range $text 0 [string first " jisync__inv_1 ring_inv20" $text]]]
+    jisync::read_netlist [write_case cut.v [string range $text 0 [string first " jisync__inv_1 ring_inv20" $text]]]
 } -returnCodes error -match glob -result "*cut.v has no endmodule at its end"
 
 test ring-open {an inverter driving the wrong net leaves a ring of 30 and fails} -body {
     set text [string map {".Y(ring_n16)" ".Y(ring_n17)"} [ring_case_text ring.v]]
-    jisync::find_ring [jisync::read_netlist [ring_write open.v $text]]
+    jisync::find_ring [jisync::read_netlist [write_case open.v $text]]
 } -returnCodes error -match glob -result "*close a ring of 30, not 31"
 
 test ring-two {an inverter closing a ring of 11 fails} -body {
     set text [string map {".Y(ring_n11)" ".Y(ring_n00)"} [ring_case_text ring.v]]
-    jisync::find_ring [jisync::read_netlist [ring_write two.v $text]]
+    jisync::find_ring [jisync::read_netlist [write_case two.v $text]]
 } -returnCodes error -match glob -result "*close a ring of 11, not 31"
 
 test ring-fanout {a ring net read by two inverters fails} -body {
     set text [string map {".A(ring_n20)" ".A(ring_n10)"} [ring_case_text ring.v]]
-    jisync::find_ring [jisync::read_netlist [ring_write fanout.v $text]]
+    jisync::find_ring [jisync::read_netlist [write_case fanout.v $text]]
 } -returnCodes error -match glob -result "*net ring_n10 from ring_inv09 drives 2 jisync__inv_1*"
 
 test ring-thirty {a netlist with 30 inverters fails} -body {
     set text [string map {" jisync__inv_1 ring_inv30 (.A(ring_n30),\n    .Y(ring_n00));\n" ""} [ring_case_text ring.v]]
-    jisync::find_ring [jisync::read_netlist [ring_write thirty.v $text]]
+    jisync::find_ring [jisync::read_netlist [write_case thirty.v $text]]
 } -returnCodes error -match glob -result "*has 30 jisync__inv_1, so no ring of 31"
 
 # SDC
 
 test ring-sdc {the tap's output port load from the case SDC} -body {
-    ring_g [jisync::sdc_load [file join $::ring_cases ring.sdc] ring_div]
+    ring_g [jisync::sdc_load [file join $::ring_fixtures ring.sdc] ring_div]
 } -result 5e-15
 
 test ring-sdc-all-outputs {set_load on all_outputs, and in fF under set_units} -body {
-    list [ring_g [jisync::sdc_load [ring_write all.sdc "set_load 0.005 \[all_outputs\]\n"] ring_div]] \
-        [ring_g [jisync::sdc_load [ring_write units.sdc "set_units -capacitance fF\nset_load 5 \[get_ports ring_div\]\n"] ring_div]]
+    list [ring_g [jisync::sdc_load [write_case all.sdc "set_load 0.005 \[all_outputs\]\n"] ring_div]] \
+        [ring_g [jisync::sdc_load [write_case units.sdc "set_units -capacitance fF\nset_load 5 \[get_ports ring_div\]\n"] ring_div]]
 } -result {5e-15 5e-15}
 
 test ring-sdc-absent {an SDC with no load on the port fails} -body {
-    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs sdc [ring_write noload.sdc "current_design ringcount\nset_load -pin_load 0.0050 \[get_ports {present}\]\n"]]
+    jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs sdc [write_case noload.sdc "current_design ringcount\nset_load -pin_load 0.0050 \[get_ports {present}\]\n"]]
 } -returnCodes error -match glob -result "*noload.sdc sets no load on output ring_div"
 
 test ring-sdc-unit {the SDC's load unit is the one the committed Liberty declares} -body {

@@ -9,14 +9,6 @@ proc case_build {args} {
     return $dir
 }
 
-proc write_case {name text} {
-    set path [file join [tcltest::configure -tmpdir] $name]
-    set f [open $path w]
-    puts -nonewline $f $text
-    close $f
-    return $path
-}
-
 test mag-read {a small layout read in um} -body {
     set mag [jisync::read_mag [file join $::cases mag jisync__inv_1.mag]]
     list [dict get $mag bbox] [lindex [dict get $mag rects locali] 2] [llength [dict get $mag labels]]
