@@ -209,6 +209,58 @@ starts, and the emptied folder leaves no GDS behind. Once the SDC held the
 slew limit, eight runs in a row from Magic finished and gave the same DEF
 as the runs before it.
 
+Ring frequency
+~~~~~~~~~~~~~~
+
+``jisync::ring_frequency ringcount`` (``make ring``) simulates the routed
+ring in ngspice, one process a corner with one thread and the models
+loaded once. Its deck holds the 31 inv_1 netlists that ``signoff extract``
+writes, each ring net as its full RC network from the routed SPEF
+(OpenROAD's extract_parasitics with the kit's nominal RC rules), coupling
+between ring nets as capacitors between their nodes, and buf_2's extracted
+netlist on ``ring_n00`` with ``ring_div``'s wires and the SDC's 5 fF on
+its output. The ring starts from values alternating round it and is timed
+over three periods from its second rising edge on ``ring_n00``. A ring net
+with no parasitics in the SPEF stops the bench before ngspice runs.
+
+The same deck carries the second calculation: one extracted inv_1 stage
+loaded with the next inv_1 and the mean wire capacitance of the 31 ring
+nets, driven through two stages loaded the same way. With t_stage the mean
+of its rising and falling delays, f_stage = 1 / (2 x 31 x t_stage). The
+bench fails when f_ring / f_stage leaves 0.90 to 1.10, which a factor of 2
+or a period timed between opposite edges would break. The ring runs about
+2% slower than the one stage, most of it from the buf_2 on ``ring_n00``,
+which the stage does not carry (0.991 at tt with the buf_2 left out of the
+deck, a run made once to find the cause).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - f_ring (MHz)
+     - t_stage (ps)
+     - f_stage (MHz)
+     - f_ring / f_stage
+   * - tt_025C_1v80
+     - 368.7
+     - 42.83
+     - 376.6
+     - 0.979
+   * - ss_125C_1v60
+     - 245.3
+     - 64.37
+     - 250.6
+     - 0.979
+
+These figures come from ``.ci/run`` on a clean clone of commit ac6ec52,
+and the SPEF holds the nominal RC at both corners. At the 1.024 MHz
+clock of the test, k = 7 keeps f_ring below 16 x 2^7 x 1.024 MHz / 2 =
+1049 MHz with a margin of 2.8 at tt_025C_1v80.
+
+The routed block holds 508 instances on a die of 44.16 by 40.8 um: the 31
+inverters, buf_2, conb_1, 10 taps and 465 fillers. The cells other than
+the fillers take 208 um2 of the 1081 um2 core.
+
 Parts not built yet
 -------------------
 
