@@ -163,10 +163,10 @@ Three steps of ORFS needed our own hooks, each set in ``config.mk`` with
   buffer with no ``max_capacitance`` in its Liberty. Our Liberty has none
   until the characteriser lands, and the ring's block has no clock, so
   ``no_clock.tcl`` replaces the call with a note when the SDC defines no
-  clock. The first flop brings a clock, and with it the characterised
-  limits that CTS needs.
+  clock. A block with a clock still needs those limits, so the divider,
+  whose first flop the ring clocks, waits on them.
 * With no slew limit in any Liberty or SDC, OpenROAD's report of the worst
-  slew check divided by an unset limit and stopped the flow in two of five
+  slew check divided by an unset limit and stopped the flow at random in
   runs from Magic. ringcount's SDC states the kit's own limit of 1.5 ns.
 
 ringcount, first part

@@ -6,7 +6,8 @@ walking normal operation, one limits and mode changes, and one the
 budgets. The second review read the plan and the specification for cases
 that would mislead the library's user. The third read the rules that we
 wrote from the second, and the row as drawn, as changes to the
-architecture, and had no part in either. A finding whose part is not
+architecture, and had no part in either. The fourth read the platform,
+the first routed block and its ring bench. A finding whose part is not
 built yet names the part that will carry its test, and stands in
 signoff/pending.
 
@@ -203,3 +204,69 @@ Review of the new rules
      - low
      - k = 0 to 5 over 64 clks, k = 6 and 7 over 1024.
      - The Icarus test, with ringcount.
+
+Review of the first routed block
+--------------------------------
+
+The platform, ringcount's first part and the ring bench added a port
+(``present``), three ORFS hooks and an SDC of our own, so one reviewer
+with no part in them read the design, the change and what a run left
+under build/, and ran altered ring decks in ngspice, the tapcell rule
+over core sizes up to 1500 sites by 30 rows, and the block's input check
+on emptied sources. It did not run CTS on a block with a ring-driven
+clock.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - The stage calculation shares the deck, models and corner with the ring, so a wrong corner passes: the ss deck run at 25 C and 1.80 V read 301.8 MHz against 245.3 MHz with the same ratio 0.979, and ten times the wire caps in both gave 0.967.
+     - medium
+     - Each corner's deck is checked against ``jisync::corner`` for its model section, temperature and supply. A reference outside the deck (the kit's inv_1 on the same bench) comes with the characteriser's datasheet rows.
+     - tests/ring.test (ring-deck-corners, ring-deck-ss); the datasheet rows, not built yet.
+   * - 2
+     - The 0.90 to 1.10 band passes a ring with every R and C removed (ratio 1.036, f_ring 5.8% high).
+     - low
+     - No change to the band, which was fixed before the first run and is there for a factor of 2 or a period timed between opposite edges. Narrowing it to the one ratio seen would tune it on one run. A missing D_NET stops the bench, and the wire caps written into the deck are checked against the case SPEF.
+     - tests/ring.test (ring-net-missing, ring-deck-tt).
+   * - 3
+     - The tapcell comment said the tap width gave the margin. The first tap of a row sits one distance, floored to sites, from its start, and the worst diffusion there is 14.06 um from a tap.
+     - low
+     - The comment gives tapcell's placement as the reviewer found it, and the distance, one site under the latch-up figure, is ``jisync::tap_distance``.
+     - tests/rules.test (tap-distance-kit, tap-distance-least); signoff routed runs Magic's latch-up rules on the block.
+   * - 4
+     - A core of 31 sites (14.26 um) or narrower gets no tap at all.
+     - low
+     - tapcell.tcl stops with a message when the core is no wider than the tap distance.
+     - No block that narrow is run. signoff routed would fail one on Magic's latch-up rules.
+   * - 5
+     - When the flops bring a clock, no_clock.tcl steps aside and ``clock_tree_synthesis`` stops on a buffer with no ``max_capacitance``, which only the characteriser writes. CTS may also edit the dont_touch ring nets once the ring clocks the divider.
+     - medium
+     - Not built yet. The divider's row in signoff/pending carries both.
+     - The routed block with the divider.
+   * - 6
+     - ``set_max_transition 1.5`` is loose for a ring clock of 369 MHz, whose high phase is about 1.36 ns.
+     - low
+     - The ring clock gets a limit of its own from the characterised flop's CLK pin, with the divider.
+     - The routed block with the divider.
+   * - 7
+     - An empty SDC or config.mk passed the input check, although the notes said an empty input stops the block.
+     - medium
+     - The block's config.mk must set its DESIGN_NAME, and its SDC must hold a constraint.
+     - tests/block.test (block-empty-sdc, block-comment-sdc, block-empty-config, block-config-other-design).
+   * - 8
+     - A text file passed as a cell's GDS and any text as the technology LEF, and the Liberty checked was tt's whatever JISYNC_CORNER said.
+     - low
+     - A GDS must open with a HEADER record, the technology LEF must define SITE jisync12t, and the Liberty checked is the corner's. The kit's RC rules, the KLayout technology and the track file are left to ORFS, which stops on a missing one, and the emptied folder leaves no GDS.
+     - tests/block.test (block-text-cell-gds, block-real-gds-header, block-lef-without-site, block-corner-liberty).
+   * - 9
+     - The notes gave no ring figures, and counts of repeated runs with no record of the runs.
+     - low
+     - The notes carry the ring bench's table and its run, and the repeated runs are ``study/block_repeat/run.sh``, whose output the notes quote.
+     - doc/design.rst.

@@ -51,25 +51,60 @@ proc jisync::netlist_cells {path} {
     return [lsort -unique [regexp -all -inline {\mjisync__[A-Za-z0-9_]+} $text]]
 }
 
-# Check what the flow reads before it runs: the block's RTL, and for every
-# cell it instantiates a LEF macro, a Liberty cell and a GDS. Returns the
-# cells of the library that the block must place.
+# A GDS stream opens with a HEADER record: length 6, type 0, data type 2.
+proc jisync::is_gds {path} {
+    if {![file exists $path] || [file size $path] < 6} {
+        return 0
+    }
+    set f [open $path rb]
+    set head [read $f 4]
+    close $f
+    return [expr {$head eq "\x00\x06\x00\x02"}]
+}
+
+# Check what the flow reads of ours before it runs: the block's sources,
+# the technology LEF, and for every cell it places a LEF macro, a Liberty
+# cell and a GDS. Returns the cells of the library that the block must place.
 proc jisync::block_inputs {name} {
+    set config [jisync::block_source $name config.mk]
     set rtl [jisync::block_source $name $name.v]
-    foreach path [list [jisync::block_source $name config.mk] $rtl [jisync::block_source $name $name.sdc]] {
-        if {![file exists $path]} {
-            error "jisync: block $name has no [file tail $path] ($path)"
+    set sdc [jisync::block_source $name $name.sdc]
+    foreach path [list $config $rtl $sdc] {
+        if {![file exists $path] || [file size $path] == 0} {
+            error "jisync: block $name has no [file tail $path], or it is empty ($path)"
         }
+    }
+    set text [join [jisync::read_lines $config "the block's configuration"] \n]
+    if {![regexp -line "^\\s*export\\s+DESIGN_NAME\\s*=\\s*$name\\s*$" $text]} {
+        error "jisync: $config does not set DESIGN_NAME = $name"
+    }
+    set commands 0
+    foreach line [jisync::read_lines $sdc "the block's SDC"] {
+        set line [string trim $line]
+        if {$line ne "" && ![string match "#*" $line]} {
+            incr commands
+        }
+    }
+    if {!$commands} {
+        error "jisync: $sdc holds no constraint"
     }
     set used [jisync::netlist_cells $rtl]
 
     set tech [jisync::build_dir template jisync_tech.tlef]
-    if {![file exists $tech] || [file size $tech] == 0} {
+    if {![file exists $tech]} {
         error "jisync: no technology LEF $tech; run jisync::template row12 first"
+    }
+    set site [jisync::rule site_name]
+    if {![regexp -line "^\\s*SITE\\s+$site\\s*$" [join [jisync::read_lines $tech "the technology LEF"] \n]]} {
+        error "jisync: the technology LEF $tech defines no SITE $site"
     }
     set lef [jisync::build_dir views lef jisync.lef]
     set macros [dict keys [jisync::lef_sizes $lef]]
-    set lib [jisync::build_dir views lib jisync__tt_025C_1v80.lib]
+    set corner tt_025C_1v80
+    if {[info exists ::env(JISYNC_CORNER)] && $::env(JISYNC_CORNER) ne ""} {
+        set corner $::env(JISYNC_CORNER)
+    }
+    set lib [jisync::build_dir views lib jisync__$corner.lib]
     set lib_cells [jisync::liberty_cells $lib]
 
     set needed [lsort -unique [concat $used [lmap cell $::jisync::library {jisync::full_name $cell}]]]
@@ -81,8 +116,8 @@ proc jisync::block_inputs {name} {
             error "jisync: block $name needs $full, which $lib does not hold"
         }
         set gds [jisync::build_dir gds $full.gds]
-        if {![file exists $gds] || [file size $gds] == 0} {
-            error "jisync: block $name needs the GDS of $full, and $gds is missing or empty"
+        if {![jisync::is_gds $gds]} {
+            error "jisync: block $name needs the GDS of $full, and $gds is missing or no GDS stream"
         }
     }
     return $needed

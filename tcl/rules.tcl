@@ -167,3 +167,8 @@ proc jisync::tap_spacing {{techfile ""}} {
     }
     return [tcl::mathfunc::min {*}$found]
 }
+
+# Distance for OpenROAD's tapcell: one site under the latch-up figure
+proc jisync::tap_distance {{techfile ""}} {
+    return [format %.2f [expr {[jisync::tap_spacing $techfile] - [jisync::rule site_width]}]]
+}

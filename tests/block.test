@@ -11,13 +11,18 @@ proc block_build {} {
         append lef "MACRO $full\n  SIZE 1.380 BY 4.080 ;\nEND $full\n"
         append lib "    cell (\"$full\") \{\n        area : 5.6304;\n    \}\n"
         file mkdir [file join $dir gds]
-        jisync::write_file [file join $dir gds $full.gds] "stand-in for a GDS\n"
+        jisync::write_file [file join $dir gds $full.gds] [gds_stand_in]
     }
     append lib "\}\n"
     jisync::write_file [file join $dir views lef jisync.lef] "${lef}END LIBRARY\n"
     jisync::write_file [file join $dir views lib jisync__tt_025C_1v80.lib] $lib
-    jisync::write_file [file join $dir template jisync_tech.tlef] "VERSION 5.7 ;\n"
+    jisync::write_file [file join $dir template jisync_tech.tlef] "VERSION 5.7 ;\nSITE jisync12t\n  CLASS CORE ;\nEND jisync12t\n"
     return $dir
+}
+
+# A GDS HEADER record and a few bytes, which is all the check reads
+proc gds_stand_in {} {
+    return "[binary format SSS 6 2 600]stand-in"
 }
 
 # A copy of the block's sources that a case may damage
@@ -93,7 +98,90 @@ test block-empty-cell-gds {an empty GDS counts as none} -setup {
     jisync::block_inputs ringcount
 } -cleanup {
     restore_build
-} -returnCodes error -match glob -result "*GDS of jisync__buf_2*missing or empty*"
+} -returnCodes error -match glob -result "*GDS of jisync__buf_2*missing or no GDS stream*"
+
+test block-text-cell-gds {a text file in place of a GDS fails} -setup {
+    set dir [block_build]
+    jisync::write_file [file join $dir gds jisync__conb_1.gds] "stand-in for a GDS\n"
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*GDS of jisync__conb_1*no GDS stream*"
+
+test block-real-gds-header {the header the check looks for is the one Magic writes} -body {
+    set path [file join $::jisync_root build gds jisync__inv_1.gds]
+    if {![file exists $path]} {
+        error "no $path; run make library first"
+    }
+    jisync::is_gds $path
+} -result 1
+
+test block-empty-sdc {an empty SDC fails before the flow} -setup {
+    block_build
+    set sources [block_sources]
+    jisync::write_file [file join $sources ringcount ringcount.sdc] ""
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+    restore_blocks
+} -returnCodes error -match glob -result "*has no ringcount.sdc, or it is empty*"
+
+test block-comment-sdc {an SDC of comments alone fails} -setup {
+    block_build
+    set sources [block_sources]
+    jisync::write_file [file join $sources ringcount ringcount.sdc] "# nothing yet\n\n"
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+    restore_blocks
+} -returnCodes error -match glob -result "*holds no constraint*"
+
+test block-empty-config {an empty config.mk fails} -setup {
+    block_build
+    set sources [block_sources]
+    jisync::write_file [file join $sources ringcount config.mk] ""
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+    restore_blocks
+} -returnCodes error -match glob -result "*has no config.mk, or it is empty*"
+
+test block-config-other-design {a config.mk for another design fails} -setup {
+    block_build
+    set sources [block_sources]
+    set path [file join $sources ringcount config.mk]
+    set text [join [jisync::read_lines $path config] \n]
+    regsub {DESIGN_NAME = ringcount} $text {DESIGN_NAME = other} text
+    jisync::write_file $path $text
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+    restore_blocks
+} -returnCodes error -match glob -result "*does not set DESIGN_NAME = ringcount*"
+
+test block-lef-without-site {a technology LEF without our SITE fails} -setup {
+    set dir [block_build]
+    jisync::write_file [file join $dir template jisync_tech.tlef] "VERSION 5.7 ;\nSITE unithd\nEND unithd\n"
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*defines no SITE jisync12t*"
+
+test block-corner-liberty {the Liberty checked is the corner's that the platform reads} -setup {
+    set dir [block_build]
+    set ::env(JISYNC_CORNER) ss_125C_1v60
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    unset ::env(JISYNC_CORNER)
+    restore_build
+} -returnCodes error -match glob -result "*cannot read the Liberty*jisync__ss_125C_1v60.lib*"
 
 test block-empty-liberty {an empty Liberty fails and leaves no GDS} -setup {
     set dir [block_build]

@@ -245,6 +245,18 @@ test ring-deck-ss {the case deck at ss: section, temperature, supply and thresho
         [llength [ring_lines $text {val=0\.8 }]] [lindex [ring_lines $text {^\.ic v\(ring_inv29:A\)}] 0]
 } -result {1 {{.temp 125}} {{vdd vdd 0 1.60}} 3 {.ic v(ring_inv29:A)=1.6}}
 
+test ring-deck-corners {each corner's deck takes its section, temperature and supply from jisync::corner} -body {
+    set out {}
+    foreach corner {tt_025C_1v80 ss_125C_1v60} {
+        set c [jisync::corner $corner]
+        set text [dict get [jisync::ring_deck ringcount $corner [ring_inputs]] text]
+        lappend out [expr {[llength [ring_lines $text "^\\.lib .* [dict get $c process]\$"]] == 1}] \
+            [expr {[ring_lines $text {^\.temp}] eq [list ".temp [dict get $c temp]"]}] \
+            [expr {[ring_lines $text {^vdd }] eq [list "vdd vdd 0 [dict get $c vdd]"]}]
+    }
+    set out
+} -result {1 1 1 1 1 1}
+
 test ring-deck-alternates {the start values alternate round the ring, ring_n30 and ring_n00 both low} -body {
     set text [dict get [jisync::ring_deck ringcount tt_025C_1v80 [ring_inputs]] text]
     set values {}

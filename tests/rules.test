@@ -39,6 +39,14 @@ test tap-least-lu3 {LU.3 under LU.2 gives LU.3} -body {
     jisync::tap_spacing [file join $::cases lu_lu3_least.tech]
 } -result 11.5
 
+test tap-distance-kit {tapcell's distance is one site under the kit's 15 um} -body {
+    jisync::tap_distance
+} -result 14.54
+
+test tap-distance-least {tapcell's distance follows the lesser of LU.2 and LU.3} -body {
+    list [jisync::tap_distance [file join $::cases lu_lu2_least.tech]] [jisync::tap_distance [file join $::cases lu_lu3_least.tech]]
+} -result {12.04 11.04}
+
 test tap-rule-missing {a technology file without LU.3 fails} -body {
     jisync::tap_spacing [file join $::cases lu_no_lu3.tech]
 } -returnCodes error -match glob -result "*no LU.3 distance*"
