@@ -205,9 +205,9 @@ that every cell has its LEF macro, Liberty cell and GDS, runs ORFS with
 ``OR_SEED = 1``, and copies the final database, GDS, netlist, DEF, SPEF
 and SDC to the top of that folder, where signoff's ``[routed]`` reads
 them. A missing or empty input stops it with a message before the flow
-starts, and the emptied folder leaves no GDS behind. Once the SDC held the
-slew limit, eight runs in a row from Magic finished and gave the same DEF
-as the runs before it.
+starts, and the emptied folder leaves no GDS behind. With the slew limit
+in the SDC, eight runs in a row from Magic finished and gave one DEF
+(``study/block_repeat/``).
 
 Ring frequency
 ~~~~~~~~~~~~~~

@@ -1,0 +1,23 @@
+# Repeated routing of ringcount
+
+`run.sh` routes ringcount again and again from `magic -dnull -noconsole`,
+as a user would, and prints each run's status and the first 12 digits of
+the MD5 of its DEF. We wrote it after OpenROAD's report of an unset slew
+limit stopped some runs from Magic at random, to show that the SDC's slew
+limit ended that and that the fixed seed gives one layout.
+
+`bash study/block_repeat/run.sh 8` at commit 20a3ab6, on 8 cores, printed:
+
+| run | status | DEF hash |
+|---|---|---|
+| 1 | OK | 5708e9cd3187 |
+| 2 | OK | 5708e9cd3187 |
+| 3 | OK | 5708e9cd3187 |
+| 4 | OK | 5708e9cd3187 |
+| 5 | OK | 5708e9cd3187 |
+| 6 | OK | 5708e9cd3187 |
+| 7 | OK | 5708e9cd3187 |
+| 8 | OK | 5708e9cd3187 |
+
+Each run takes about 35 s. The runs that stopped before the fix were made
+by hand and are not recorded here.
