@@ -19,5 +19,5 @@ limit ended that and that the fixed seed gives one layout.
 | 7 | OK | 5708e9cd3187 |
 | 8 | OK | 5708e9cd3187 |
 
-Each run takes about 35 s. The runs that stopped before the fix were made
-by hand and are not recorded here.
+Each run takes about 35 s. The runs that stopped before the fix were not
+made with this script, and are not recorded here.
