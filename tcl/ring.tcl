@@ -260,7 +260,7 @@ proc jisync::spef_spice {spef deck_nets} {
         set count 0
         foreach r [dict get $record res] {
             lassign $r a b value
-            # ngspice gives wrong currents round a 0 ohm resistor, so a zero becomes 1 mohm.
+            # ngspice gives wrong currents round a 0 ohm resistor, so a zero becomes 1 milliohm.
             set value [expr {max($value, 1e-3)}]
             lappend lines [format "R%s_%d %s %s %.6g" $net [incr count] $a $b $value]
         }
