@@ -127,6 +127,10 @@ proc jisync::block_inputs {name} {
 # into build/block/NAME. The folder is emptied first, so a run that stops
 # leaves no GDS behind.
 proc jisync::block {name} {
+    # The name becomes a folder that is emptied, so it may not climb out of build/block.
+    if {![regexp {^[A-Za-z0-9_]+$} $name]} {
+        error "jisync: a block is named by letters, digits and underscores, not '$name'"
+    }
     if {![file isdirectory [jisync::block_source $name]]} {
         error "jisync: unknown block '$name' (no folder [jisync::block_source $name])"
     }

@@ -59,6 +59,15 @@ test block-unknown {an unknown block fails} -body {
     jisync::block nokit_block
 } -returnCodes error -match glob -result "*unknown block 'nokit_block'*"
 
+test block-name-climbs {a block name with a path in it fails and empties nothing} -setup {
+    set dir [block_build]
+    set keep [jisync::write_file [file join $dir block keep.txt] "kept\n"]
+} -body {
+    list [catch {jisync::block ringcount/..} message] [string match "*letters, digits and underscores*" $message] [file exists $keep]
+} -cleanup {
+    restore_build
+} -result {1 1 1}
+
 test block-no-netlist {a block without its RTL netlist fails and leaves no GDS} -setup {
     set dir [block_build]
     set stale [stale_gds $dir]

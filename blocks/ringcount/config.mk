@@ -18,6 +18,6 @@ export SYNTH_HIERARCHICAL = 0
 export JISYNC_DONT_TOUCH = ring_inv* ring_buf tie
 export JISYNC_DONT_TOUCH_NETS = ring_n*
 
-# The block has no clock yet, and timing-driven placement repairs the ring's
-# loop without end, so placement is driven by wire length alone.
+# With no clock there is no path to weigh, so placement is driven by wire
+# length alone. Timing-driven placement on the unbroken loop did not finish.
 export GPL_TIMING_DRIVEN = 0
