@@ -10,14 +10,14 @@ RING    := $(STAGE) ring $(TCLSH) scripts/jisync.tcl 'jisync::ring_frequency rin
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup library template cells views block ring check test signoff pending clean
+.PHONY: all setup library template cells measure views block ring check test signoff pending clean
 
 all: library
 
 setup:
 	scripts/setup.sh
 
-library: setup template cells
+library: setup template cells measure
 	$(STAGE) views $(TCLSH) scripts/jisync.tcl 'jisync::views'
 
 template: setup
@@ -25,6 +25,10 @@ template: setup
 
 cells: setup
 	$(STAGE) draw env JISYNC_DO='foreach name $$::jisync::library { jisync::draw $$name }' $(MAGIC) tcl/batch.tcl </dev/null
+
+# every characterised cell and its kit cell, extracted by signoff, at both CI corners
+measure: cells
+	$(STAGE) measure $(TCLSH) scripts/jisync.tcl 'jisync::measure_library'
 
 # ringcount through ORFS on platform/jisync, into build/block/ringcount
 block: library

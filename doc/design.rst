@@ -582,8 +582,7 @@ We chose the statetable because it is the form Liberty has for a cell with
 several internal states, and OpenSTA checks its table. The synchronisers
 are placed in ringcount by name, so the skipped whitebox costs nothing.
 Q carries ``function`` rather than ``state_function``, because OpenSTA
-leaves a pin with only ``state_function`` without a function. No timing,
-capacitance or power is written until the characteriser lands.
+leaves a pin with only ``state_function`` without a function.
 
 ``jisync::latency CELL`` runs the cell's Verilog model in Icarus and its
 extracted netlist in ngspice over ten clocks of 10 ns. D changes a quarter
@@ -610,6 +609,172 @@ sky130_fd_sc_hd__dfrtp_1``. signoff's logic check judges both flops too
 (133 steps of sync2rtp_1 against its statetable and its Verilog model), so
 this check is a test of our own rather than a stand-in for signoff, and
 ``tests/latency.test`` runs it on both flops in CI.
+
+Cell LEF
+--------
+
+The cell LEF is Magic's own. When ``jisync::draw`` saves a cell, it sets
+the cell properties ``LEFclass`` (CORE, or CORE WELLTAP for the tap and
+CORE SPACER for the filler), ``LEFsite`` (jisync12t) and ``LEFsymmetry`` (X
+Y), gives the VGND and VPWR ports the shape abutment, and runs ``lef
+write`` with no option into ``build/lef/CELL.lef``. Magic takes the SIZE
+from the FIXED_BBOX property, which is the prBoundary. ``jisync::views``
+then copies each cell's MACRO into ``build/views/lef/jisync.lef`` under the
+header we wrote before, so Magic's NOWIREEXTENSIONATPIN line is left out.
+Without the three properties Magic writes CLASS BLOCK and no SITE or
+SYMMETRY, and signoff's lef check fails every cell with "its SITE (none
+given) is defined neither in the kit nor in its lef files".
+
+Magic builds a pin from every shape on the port's net, not only the piece
+under the label. The VGND and VPWR pins therefore hold the li1 rail and the
+li1 straps down to the diffusion contacts as well as the met1 rail, the
+flops' RESET_B holds every li1 gate contact on its net and the met1 strap
+that joins them, and the tap's rails also carry the pwell and the n-well
+that it ties. Shapes on nets without a port go under OBS, whether or not
+they carry a label (q1 of sync2rtp_1, for example). Magic counts
+ANTENNAGATEAREA from the gates in the layout, so it also appears on an
+output that drives a gate (HI and LO of conb_1), and it adds
+ANTENNADIFFAREA to every output. Because the Views table asks for the gate
+area of the schematic, ``jisync::views`` compares each input's figure with
+the gate area of the schematic and fails when they differ by more than 1e-6
+um2. They agree on every cell as drawn.
+
+We also tried the other options of ``lef write``, and signoff's lef check
+passed each of them. ``-toplayer`` keeps only the highest layer of a pin,
+so RESET_B became a met1 pin and the li1 under its label went to OBS, which
+breaks our rule that signal pins are li1 at the labels. ``-pinonly`` cuts
+each pin down to its label's box and puts the rest of the net under OBS, so
+inv_1's Y shrank to a 0.17 um square and the rails were cut at the cell
+edge. ``-hide`` covers everything but the pins with one obstruction a
+layer, and gave inv_1 an n-well obstruction from y = 0 to 0.665 um, inside
+the p-well. We kept the plain write, whose pins are the whole nets that the
+router may reach.
+
+Note that Magic reports a failed ``lef write`` (an unwritable path, for
+example) without a Tcl error. The draw therefore deletes the cell's old LEF
+first, and ``jisync::views`` fails for want of the file. Our own .mag
+reader now only takes the size from FIXED_BBOX for the Liberty area and the
+datasheet.
+
+With this LEF, ``signoff run signoff/jisync.toml --only
+lef,abutment,routed,drc,lvs`` passed, and ringcount routed with no
+violation in detailed routing.
+
+Characterisation
+----------------
+
+``jisync::measure CELL ?CELL ...? -corners LIST`` first runs ``signoff
+extract signoff/jisync.toml`` on the cells, and every figure is measured on
+the netlists it writes in build/extracted, ours and the kit's alike. A kit
+cell is named in full (``sky130_fd_sc_hd__dfrtp_1``) and is described to
+the benches by the cell of ours that names it as its kit cell, so both
+run through the same code. ``jisync::measure_library`` measures every cell
+with an input and each one's kit cell at the two CI corners, which is the
+``measure`` stage of ``make library``.
+
+The points of a cell and corner fall into families, each one ngspice
+process in batch mode with one thread. A process loads the kit's combined
+models once and runs its points in a ``.control`` loop (``alterparam``,
+``reset``, ``tran``, ``meas``, one ``echo`` line to points.txt, ``destroy
+all``). A ``save`` of the vectors that the measures read follows every
+``reset``, because a reset forgets an earlier save. The families of every
+cell and corner run side by side, one folder each, up to the number of
+cores, and ``jisync::measure`` prints each family's progress. A family
+whose process fails, or whose points.txt is short, garbled or missing a
+value, fails the whole measurement and writes no result. Otherwise its
+points go to build/measure/CELL/CORNER/FAMILY.txt, and the views read only
+those files.
+
+.. list-table::
+   :header-rows: 1
+
+   * - family
+     - points
+   * - tables
+     - the output's delay, slew and supply charge on a 5 by 5 grid: input
+       slews from 0.01 to 1.5 ns and loads from 0.5 fF to the kit cell's
+       largest ``max_capacitance``, both evenly on a log scale. A flop's
+       arc is CLK to Q, Q rising at the first edge that a stage-full of
+       ones reaches Q and falling at the one that a stage-full of zeros
+       does.
+   * - reset_tables
+     - RESET_B falling with Q high in each of the four side states of CLK
+       and D; the table keeps the slowest, and that event's slew and
+       energy.
+   * - setup, hold, reset_constraints
+     - searches for setup and hold of both D edges, recovery and removal
+       on a 3 by 3 grid of clock and constrained slews (0.01, 0.5 and
+       1.5 ns, as the kit's tables), at the first stage's output node.
+   * - power
+     - pin charge and each input's own energy at five slews, and energy
+       per clock.
+   * - leakage_states, leakage
+     - the node voltages of each leakage state, then its operating point.
+
+Inputs are straight ramps whose 20% to 80% time is the table's slew, so the
+ramp lasts slew / 0.6. Delays are timed at 50% of the supply and slews
+from 20% to 80%, as the Liberty header states. The tables and constraints
+run at ngspice's own step control with reltol 1e-4 and Gear integration.
+With the trapezoidal rule, a 30 ps output edge at a light load rang, and
+its slew came out twice what signoff's own run found. The delay tables
+also set trtol to 0.15, because at the default of 7 ngspice stepped over
+20 ps edges and misread their slews by up to 30%, and at 1 still by
+2.6 ps of 39 ps.
+
+A constraint is the least offset at which the first stage's node still
+switches with its clock-to-node delay at most 10% over the settled one,
+and holds its new level to the end of the run. The settled delay comes
+from an offset of 3 ns at each clock slew. Removal is the least delay
+of RESET_B's release after CLK at which the node stays below 10% of the
+supply. Each search bisects to 0.5 ps. The first point searches a window
+of 1 ns, and every later point is seeded from the grid points before it
+(a row's first from the row above, the rest from the point before,
+shifted as the row above shifted), in windows of 0.05 to 0.4 ns. When the
+bisection never saw one side of its window, it runs that side, and widens
+the window while the verdict there is the wrong one; a window that
+passes 3 ns or widens five times ends in a failure, never in an edge of
+the window. A search takes about nine runs. ``tests/measure.test`` runs
+the search on an RC stage with its boundary inside the window, just above
+it, just below it, and never reached.
+
+The setup and hold benches set the node high with a preset clock pulse
+before the constrained edge where the data edge falls. The reset benches
+have no such pulse and start from the operating point with RESET_B low.
+A pulse under reset left charge on the master feedback's stack, and the
+master then took RESET_B's release 25 ps or more sooner than from the
+operating point, which is where signoff's arcs check starts.
+
+Pin capacitance is the charge that an input's source gives over the swing,
+for a rising and a falling edge at the middle slew. Energies are drawn
+from VPWR (VPB shares its source), less the mean leakage over the window,
+and less C V^2 of the load where the output rises. The delay tables give
+the output's internal energy at every point, and the power family gives
+each input's own energy when the output stays (CLK with D equal to Q, D
+with CLK low, RESET_B with Q low).
+
+Leakage takes two steps. A transient visits each state (for a flop, every
+level of CLK and D with Q low and high and with RESET_B high, and four
+with RESET_B low) and records every node of the cell at the end of the
+state. Then one operating point holds a copy of the cell in each state,
+at most four copies a process, with its own supply and nodesets at those
+voltages, and the state's leakage is that supply's current. A transient
+alone will not serve. At reltol 1e-4 the capacitive currents' error is a
+few nA, and even at 1e-6 the stack nodes of a held state are still
+discharging after 30 ns, and read up to fourteen times the operating
+point.
+
+Energy per clock is drawn from VPWR over four periods of a 10 ns clock
+with the middle load on Q, after two periods to settle, with D steady at 0
+and with D changing in every low phase, so that Q toggles every period.
+signoff does not simulate it, so ``tests/measure.test`` checks it against
+a hand calculation: between loads of 9.35 and 50 fF on Q, the energy per
+clock with D toggling must grow by (50 - 9.35) fF x V^2 / 2 within 10%,
+since VPWR charges the load every other period, while with D steady it
+must not change.
+
+Constraints of a synchroniser are searched at q1, the first stage's
+node, and only that stage is characterised for them. Its clock-to-Q and
+clear tables come from Q as for a flop, over twice as many clock edges.
 
 Parts not built yet
 -------------------
@@ -651,12 +816,17 @@ the supply of its reset level through the edge, with D held at 1. At Q, a
 late data edge or a failed reset mask shows a clock period later or not
 at all.
 
-signoff's arcs check times constraints at the cell's outputs, so it
-cannot see a first-stage push-out. Each synchroniser therefore gets a
-test of our own: at the stated constraint the first-stage node pushes out
-10% or less, and 30% inside it Q is wrong one period later. The arcs items
-of the synchronisers' constraints stand in signoff/pending with that
-reason until signoff can judge them at an inner node.
+signoff's arcs check times constraints at the cell's outputs, and for
+sync2rtp_1 it notes that no input sequence it allows shows them, so it
+simulates none of them and fails none. Each synchroniser therefore gets a
+test of our own (``first_stage_check``, run by ``tests/measure.test`` at
+both CI corners): at the stated constraint the first-stage node pushes
+out by 10% or less, and 30% inside it, toward the violating side, by more
+than 10%. A wrong Q is not asked for there, because Q is still right well
+inside a small constraint (the kit flop's Q is right 10.6 ps before CLK
+against a 15.1 ps setup). Q must be wrong a period later for a data edge
+a few ps past the balance point that the tau bench's bisection finds, and
+that case comes with the tau benches.
 
 Tau of the slave latch
 ~~~~~~~~~~~~~~~~~~~~~~
@@ -719,9 +889,13 @@ Sign-off
 --------
 
 ``signoff run signoff/jisync.toml`` passes lock, drc, abutment, lvs, pex,
-lef, original, logic, rebuilt and faults on the seven cells. signoff's
-logic check runs sync2rtp_1's statetable and its Verilog model against the
-extracted netlist, so the two-clock latency is judged there. The liberty
-and arcs items of every cell with an input wait for the characteriser, and
-the spec rows wait for the tau benches. Each stands in signoff/pending with
-its reason.
+lef, original, logic, liberty, arcs, rebuilt and faults on the seven cells.
+signoff's logic check runs sync2rtp_1's statetable and its Verilog model
+against the extracted netlist, so the two-clock latency is judged there.
+Its arcs check re-simulates the delay and slew tables, the constraints of
+dfrtp_1, pin capacitance, leakage and energy of every cell with an input,
+and notes sync2rtp_1's constraints as not simulated, which our first-stage
+test covers. The spec rows wait for the tau benches, and each stands in
+signoff/pending with its reason. The faults' build is ``make cells``,
+which draws the cells and their schematics, because the layout faults are
+caught by LVS and need no characterisation.

@@ -28,12 +28,12 @@ First review
      - At 520 to 690 runs a flop and corner, CI took 62 to 78 minutes on 8 cores and over 160 on 2.
      - high
      - Constraint bisection seeded from the neighbouring grid point, tables at the simulator's own step control, 42 tau runs, families as separate processes, stage minutes recorded at each landing.
-     - The stage table that .ci/run prints; the characteriser that keeps the run counts is not built yet.
+     - The stage table that .ci/run prints with the measure stage's wall and CPU minutes, build/measure/costs.tsv with each family's runs and seconds, and the README's budget table.
    * - 2
      - A ``.control`` loop kept every plot and grew by 8.4 MB a run, past 24 GB with eight processes.
      - high
      - Each process saves only its measured nodes and destroys each plot once read.
-     - A test of 50 points in one process with a bound on its resident size, with the characteriser.
+     - tests/measure.test (memory-50-points), with a bound of 150 MB.
    * - 3
      - Tau bisection past 18 steps is decided by solver error; half-decade tail points made one slope 22% steep and stopped the fit.
      - high
@@ -88,7 +88,7 @@ First review
      - Removal had recovery's criterion, but when removal is met Q does not switch.
      - low
      - Removal is the least delay at which Q stays below 10% of the supply through the edge (at the first stage's node for synchronisers, second review case 2).
-     - signoff arcs on the reset arcs, with dfrtp_1.
+     - signoff arcs on dfrtp_1's recovery and removal at both CI corners; tests/measure.test (first-stage-sync2rtp_1-*) for sync2rtp_1.
    * - 14
      - Halving the tune step had no floor.
      - low
@@ -120,8 +120,8 @@ Second review
    * - 2
      - Setup, hold, recovery and removal of sync2rtp_1 and sync3rtp_1 were judged at Q, where a first-stage violation shows a period later or not at all, so the Liberty window shrank to the bare metastable point.
      - high
-     - Judge them at the first stage's output node with the same criteria. Not built yet.
-     - The characteriser's constraint benches, with sync2rtp_1.
+     - Judge them at the first stage's output node with the same criteria. The constraint benches search at q1.
+     - tests/measure.test (measure-probe-sync2, first-stage-sync2rtp_1-*).
    * - 3
      - Tau covered only the master latch, so a slave twice as slow as the kit's left the row passing while the synchroniser failed more often than the kit flop.
      - high
@@ -183,8 +183,8 @@ Review of the new rules
    * - 7
      - signoff's arcs check times constraints at the outputs, so it cannot see a first-stage push-out.
      - medium
-     - A test of our own for each synchroniser at and 30% inside each constraint, and the synchronisers' constraint arcs stand in signoff/pending with that reason. Removal is stated with D at 1 and the node within 10% of its reset level.
-     - The synchroniser tests, with sync2rtp_1.
+     - A test of our own for each synchroniser at and 30% inside each constraint, where the first-stage node must push out by more than 10% (the plan's finding 18). signoff notes sync2rtp_1's constraints as not simulated and fails none, so no pending row stands for them. Removal is stated with D at 1 and the node within 10% of its reset level.
+     - tests/measure.test (first-stage-sync2rtp_1-tt_025C_1v80, first-stage-sync2rtp_1-ss_125C_1v60); the wrong Q past the balance point comes with the tau benches.
    * - 8
      - A new bench, characteriser or kit changes the corner figures without touching layout or widths, and a file cannot name the commit that holds it.
      - medium
@@ -230,7 +230,7 @@ clock.
      - The stage calculation shares the deck, models and corner with the ring, so a wrong corner passes: the ss deck run at 25 C and 1.80 V read 301.8 MHz against 245.3 MHz with the same ratio 0.979, and ten times the wire caps in both gave 0.967.
      - medium
      - Each corner's deck is checked against ``jisync::corner`` for its model section, temperature and supply. A reference outside the deck (the kit's inv_1 on the same bench) comes with the characteriser's datasheet rows.
-     - tests/ring.test (ring-deck-corners, ring-deck-ss); the datasheet rows, not built yet.
+     - tests/ring.test (ring-deck-corners, ring-deck-ss); doc/datasheet.md sets our inv_1 beside the kit's inv_1 on the same benches.
    * - 2
      - The 0.90 to 1.10 band passes a ring with every R and C removed (ratio 1.036, f_ring 5.8% high).
      - low
@@ -249,7 +249,7 @@ clock.
    * - 5
      - When the flops bring a clock, no_clock.tcl steps aside and ``clock_tree_synthesis`` stops on a buffer with no ``max_capacitance``, which only the characteriser writes. CTS may also edit the dont_touch ring nets once the ring clocks the divider.
      - medium
-     - Not built yet. The divider's row in signoff/pending carries both.
+     - The Liberty now carries ``max_capacitance``. The CTS of ring nets is not built yet, and the divider's row in signoff/pending carries it.
      - The routed block with the divider.
    * - 6
      - ``set_max_transition 1.5`` is loose for a ring clock of 369 MHz, whose high phase is about 1.36 ns.
@@ -312,7 +312,7 @@ from the tau benches, which are not built.
      - sync2rtp_1's one clock buffer was sized for one stage: at ss_125C_1v60, CLK to clkp took 471 ps against 276 ps in dfrtp_1, and the window between clkn falling and clkp rising was 340 ps against 186 ps.
      - medium
      - The buffer's widths go by the number of stages, 0.6 and 1.28 um for two, which the pad on T3 and the contact column beside it allow. A third stage gets its own sizing with sync3rtp_1, and no size is given for it now.
-     - tests/flops.test (flop-clock-buffer); clock-to-Q and hold of both flops with the characteriser.
+     - tests/flops.test (flop-clock-buffer); clock-to-Q and hold of both flops in doc/datasheet.md, checked by signoff arcs.
    * - 5
      - ``lvt 0.998`` was snapped to the grid and taken as 1.
      - low

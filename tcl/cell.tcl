@@ -203,8 +203,9 @@ proc jisync::open_cell {full} {
     ::magic::load $full -silent
 }
 
-# Write the open cell's GDS, and save its layout by name from the mag
-# folder, which keeps the cell's own name inside the file.
+# Write the open cell's GDS and, for a library cell, its LEF, and save its
+# layout by name from the mag folder, which keeps the cell's own name inside
+# the file.
 proc jisync::save_cell {full gds_dir mag_dir} {
     file mkdir $gds_dir $mag_dir
     # Magic's GDS of a cell drawn after others in one session kept only the
@@ -217,6 +218,13 @@ proc jisync::save_cell {full gds_dir mag_dir} {
     }
     ::magic::select top cell
     ::magic::gds write [file join $gds_dir $full.gds]
+
+    foreach name $::jisync::library {
+        if {[jisync::full_name $name] eq $full} {
+            jisync::write_cell_lef $name [jisync::build_dir lef $full.lef]
+        }
+    }
+
     set here [pwd]
     cd $mag_dir
     set failed [catch {::magic::save $full} message]

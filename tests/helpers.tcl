@@ -50,7 +50,7 @@ proc fake_magic {} {
     proc ::magic::paint {layer} {
         lappend ::painted [list $layer {*}$::fake_box]
     }
-    foreach command {property label port cellname load select save gds} {
+    foreach command {property label port cellname load select save gds lef} {
         proc ::magic::$command {args} {}
     }
 }

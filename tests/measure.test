@@ -1,0 +1,269 @@
+# the characteriser: its constraint search, its results and their failures
+
+set ::measure_cases [file join $::cases measure]
+
+# A run of the constraint search on an RC stage that needs no models: the
+# input steps at 1 - c ns, and a run passes when v(b) is over half of
+# AMPLITUDE at 1 ns, so the least passing c is RC ln 2 plus half the 1 ps
+# ramp, 0.69365 ns, when AMPLITUDE is 1.
+proc search_case {lo hi {amplitude 1}} {
+    set run [file join [tcltest::configure -tmpdir] search[incr ::search_runs]]
+    file delete -force $run
+    file mkdir $run
+    set lines [list "* constraint search on an RC stage" ".param c=0" \
+                   "v1 a 0 pwl(0 0 {(1.0-c)*1e-9} 0 {(1.0-c)*1e-9+1e-12} $amplitude)" \
+                   "r1 a b 1k" "c1 b 0 1p" ".control" "set noaskquit"]
+    lappend lines {*}[jisync::search_lines $lo $hi [list "tran 1p 1.2n 0 2p" "let vb = -1" "meas tran vb find v(b) at=1n"] \
+                          [list "let pass = vb gt 0.5" "let sane = 1"] "point rise 0 0 0.01 0.01"]
+    lappend lines "quit" ".endc" ".end" ""
+    jisync::write_file [file join $run deck.sp] [join $lines \n]
+    jisync::run_families [list [dict create name search folder $run deck [join $lines \n] points 1]] 1
+    set point [lindex [jisync::read_points [file join $run points.txt] {@direction i j clock_slew slew value runs status} 1] 0]
+    return [dict get $point value]
+}
+
+proc within {value target tolerance} {
+    return [expr {abs($value - $target) <= $tolerance}]
+}
+
+test search-inside "the search finds a boundary inside its window to its step" -body {
+    within [search_case 0.2 1.2] 0.69365 0.0006
+} -result 1
+
+test search-just-above "a boundary just above the window is found by widening it" -body {
+    within [search_case 0.3 0.69] 0.69365 0.0006
+} -result 1
+
+test search-just-below "a boundary just below the window is found by widening it" -body {
+    within [search_case 0.697 1.4] 0.69365 0.0006
+} -result 1
+
+test search-never-crosses "a response that never crosses fails and reports no edge of the window" -body {
+    search_case 0.2 1.2 0.4
+} -returnCodes error -match glob -result "*status 1, no crossing within reach*"
+
+# points files
+
+proc points_case {text} {
+    return [write_case points[incr ::points_cases].txt $text]
+}
+
+test points-good "a points file is read into dicts" -body {
+    set points [jisync::read_points [points_case "point 0 1 2.5e-11\npoint 1 0 -3e-12\n"] {i j d} 2]
+    list [llength $points] [dict get [lindex $points 1] d]
+} -result {2 -3e-12}
+
+test points-garbled "a value that is no number fails" -body {
+    jisync::read_points [points_case "point 0 1 2.5e-11\npoint 1 0 nan-ish\n"] {i j d} 2
+} -returnCodes error -match glob -result "*d is 'nan-ish', not a number*"
+
+test points-missing-measure "a measure that failed leaves the line short, which fails" -body {
+    jisync::read_points [points_case "point 0 1 2.5e-11\npoint 1 0 \n"] {i j d} 2
+} -returnCodes error -match glob -result "*has 2 values, not 3*"
+
+test points-truncated "a run cut short holds fewer points, which fails" -body {
+    jisync::read_points [points_case "point 0 1 2.5e-11\n"] {i j d} 2
+} -returnCodes error -match glob -result "*holds 1 points, not 2*"
+
+test points-missing "a missing points file fails" -body {
+    jisync::read_points [file join [tcltest::configure -tmpdir] no_such_points.txt] {i j d} 2
+} -returnCodes error -match glob -result "*cannot read*"
+
+test points-settled-failed "a settled run that failed leaves a line that fails the family" -body {
+    jisync::read_points [points_case "settled rise 0 failed\npoint rise 0 0 0.01 0.01 0.08 11 0\n"] \
+        {@direction i j clock_slew slew value runs status} 1
+} -returnCodes error -match glob -result "*has 3 values, not 8*"
+
+test keep-results-garbled "a family whose points are garbled writes no result file" -setup {
+    set dir [file join [tcltest::configure -tmpdir] keep]
+    file delete -force $dir
+    file mkdir [file join $dir run]
+    jisync::write_file [file join $dir run points.txt] "point 0 0 0.01 0.0005 oops\n"
+    set job [dict create name inv_1/tt/tables folder [file join $dir run] points 1 fields {i j slew load d} \
+                 result [file join $dir tables.txt]]
+} -body {
+    list [catch {jisync::keep_results [list $job]} message] [file exists [file join $dir tables.txt]] \
+        [string match "*measurement failed*not a number*" $message]
+} -result {1 0 1}
+
+test measure-no-netlist "a cell with no extracted netlist fails before any run" -setup {
+    fresh_build
+} -body {
+    jisync::measure_jobs inv_1 tt_025C_1v80
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*no extracted netlist*jisync__inv_1.spice"
+
+test measure-unknown-cell "a cell that is neither ours nor the kit cell of one fails" -body {
+    jisync::measure_subject sky130_fd_sc_hd__nand2_1
+} -returnCodes error -match glob -result "*neither a cell of the library nor the kit cell of one*"
+
+test measure-kit-cell "a kit cell is described by the cell of ours that names it" -body {
+    set subject [jisync::measure_subject sky130_fd_sc_hd__dfrtp_1]
+    list [dict get $subject name] [dict get $subject subckt] [dict get $subject probe]
+} -result {dfrtp_1 sky130_fd_sc_hd__dfrtp_1 q}
+
+test measure-probe-sync2 "a synchroniser's constraints are timed at its first stage's node" -body {
+    dict get [jisync::measure_subject sync2rtp_1] probe
+} -result xdut.q1
+
+test measure-bad-option "measure refuses an option it does not know" -body {
+    jisync::measure inv_1 -corner tt_025C_1v80
+} -returnCodes error -match glob -result "*not -corner*"
+
+test measure-bad-corner "measure refuses a corner it does not know before extracting" -body {
+    jisync::measure inv_1 -corners {tt_nokit}
+} -returnCodes error -match glob -result "*unknown corner 'tt_nokit'*"
+
+# views from garbled results
+
+# A build folder holding the cells' layouts and LEF from the project's
+# build, and the measured results of the committed cases with FILE of
+# CELL replaced by TEXT
+proc results_build {cell corner file text} {
+    set ::saved_library $::jisync::library
+    set ::jisync::library [lsearch -all -inline -not -glob $::jisync::library probe*]
+    set build [fresh_build]
+    foreach dir {mag lef} {
+        set from [file join $::jisync_root build $dir]
+        if {![file isdirectory $from]} {
+            error "build/$dir is missing; run make library first"
+        }
+        file copy $from [file join $build $dir]
+    }
+    file copy [file join $::measure_cases results] [file join $build measure]
+    jisync::write_file [file join $build measure $cell $corner $file] $text
+    return $build
+}
+
+test views-garbled-results "a garbled result file fails the views, and no Liberty is written" -setup {
+    set build [results_build dfrtp_1 ss_125C_1v60 tables.txt "# garbled\n{kind point i 0 j oops}\n"]
+} -body {
+    list [catch {jisync::views} message] [llength [glob -nocomplain -directory [file join $build views lib] *.lib]] \
+        [expr {[string first "dfrtp_1" $message] >= 0}]
+} -cleanup {
+    set ::jisync::library $::saved_library
+    restore_build
+} -result {1 0 1}
+
+test views-missing-results "a missing result file fails the views, and no Liberty is written" -setup {
+    set build [results_build inv_1 tt_025C_1v80 power.txt ""]
+    file delete [file join $build measure inv_1 tt_025C_1v80 power.txt]
+} -body {
+    list [catch {jisync::views} message] [llength [glob -nocomplain -directory [file join $build views lib] *.lib]] \
+        [string match "*power results of inv_1*" $message]
+} -cleanup {
+    set ::jisync::library $::saved_library
+    restore_build
+} -result {1 0 1}
+
+test views-committed-results "the committed results write a Liberty with every arc" -setup {
+    set build [results_build inv_1 tt_025C_1v80 ignored.txt ""]
+} -body {
+    jisync::views
+    set text [join [jisync::read_lines [file join $build views lib jisync__tt_025C_1v80.lib] "the Liberty"] \n]
+    list [regexp -all {timing_type : "setup_rising"} $text] [regexp -all {timing_type : "clear"} $text] \
+        [regexp -all {related_pin : "A"} $text]
+} -cleanup {
+    set ::jisync::library $::saved_library
+    restore_build
+} -result {2 2 4}
+
+# the first stage's constraints, which signoff does not simulate for a
+# synchroniser
+
+test first-stage-verdict-setup "a push-out just past 10% at the constraint, or not past it 30% inside, is broken" -body {
+    list [jisync::first_stage_verdict rise 1.10 1.1001 1.8] [jisync::first_stage_verdict rise 1.1001 2.0 1.8] \
+        [jisync::first_stage_verdict rise 1.05 1.10 1.8] [jisync::first_stage_verdict rise 1.05 Inf 1.8]
+} -result {held broken broken held}
+
+test first-stage-verdict-removal "removal holds below 10% of the supply at the constraint and moves 30% inside it" -body {
+    list [jisync::first_stage_verdict removal 0.1799 0.1801 1.8] [jisync::first_stage_verdict removal 0.1801 1.8 1.8] \
+        [jisync::first_stage_verdict removal 0.01 0.1799 1.8]
+} -result {held broken broken}
+
+test first-stage-push-out "a node that never switched or came back counts as pushed out for ever" -body {
+    set point [dict create tclk 5e-9 tq 5.5e-9 vend 1.8 d0 5e-10]
+    list [format %.3f [jisync::push_out_ratio $point 1.8 1]] [jisync::push_out_ratio [dict replace $point tq -1] 1.8 1] \
+        [jisync::push_out_ratio $point 1.8 0]
+} -result {1.000 Inf Inf}
+
+test first-stage-no-settled "a probe with no settled delay fails" -body {
+    jisync::push_out_ratio [dict create tclk 5e-9 tq 5.5e-9 vend 1.8 d0 0] 1.8 1
+} -returnCodes error -match glob -result "*settled delay is 0*"
+
+foreach corner {tt_025C_1v80 ss_125C_1v60} {
+    test first-stage-sync2rtp_1-$corner "sync2rtp_1's stated constraints hold at q1 at $corner" -body {
+        set broken {}
+        foreach check [jisync::first_stage_check sync2rtp_1 $corner] {
+            lassign $check kind direction value at inside verdict
+            if {$verdict ne "held"} {
+                lappend broken [format "%s %s at %.4f ns: %s and %s" $kind $direction $value $at $inside]
+            }
+        }
+        set broken
+    } -result {}
+}
+
+# memory of one process
+
+test memory-50-points "one ngspice process runs 50 points of dfrtp_1 in under 150 MB" -setup {
+    rename ::jisync::measure_slews ::saved_measure_slews
+    proc ::jisync::measure_slews {} {
+        return {0.01 0.02 0.035 0.06 0.12 0.2 0.43 0.7 1.0 1.5}
+    }
+    set run [file join [tcltest::configure -tmpdir] memory]
+    file delete -force $run
+    file mkdir $run
+} -body {
+    set deck [jisync::tables_family [jisync::measure_subject dfrtp_1] tt_025C_1v80 [jisync::measure_netlist dfrtp_1]]
+    jisync::write_file [file join $run deck.sp] [dict get $deck deck]
+    set here [pwd]
+    cd $run
+    set status [catch {exec env OMP_NUM_THREADS=1 /usr/bin/time -f "rss %M" ngspice -b deck.sp 2>@1} output]
+    cd $here
+    regexp -line {^rss (\d+)$} $output -> kilobytes
+    list $status [llength [jisync::read_points [file join $run points.txt] [dict get $deck fields] 50]] \
+        [expr {$kilobytes < 150 * 1024}]
+} -cleanup {
+    rename ::jisync::measure_slews {}
+    rename ::saved_measure_slews ::jisync::measure_slews
+} -result {0 50 1}
+
+# energy per clock against a hand calculation
+
+# Energy per clock of dfrtp_1 at tt_025C_1v80 with D toggling and steady,
+# in J, with LOAD pF on Q
+proc clock_energy {load} {
+    set run [file join [tcltest::configure -tmpdir] energy_$load]
+    set deck [jisync::power_family [jisync::measure_subject dfrtp_1] tt_025C_1v80 [jisync::measure_netlist dfrtp_1] power $load]
+    jisync::run_families [list [dict create name energy folder $run deck [dict get $deck deck] points 1]] 1
+    set point [lindex [jisync::read_points [file join $run points.txt] [dict get $deck fields] 1] 0]
+    set energy {}
+    foreach what {toggling steady} {
+        set field [lsearch -inline -glob [dict keys $point] clock:$what:*]
+        set periods [expr {round([lindex [split $field :] end] / $::jisync::energy_period)}]
+        lappend energy [expr {-[dict get $point $field] * 1.8 / $periods}]
+    }
+    return $energy
+}
+
+# Q toggles every period, so VPWR charges the load every other period: C V^2
+# over two periods. Between two loads, only that term changes; a factor of
+# 2 or the steady run taken for the toggling one misses by 50% or more.
+test energy-hand-load "energy per clock grows by C V^2 / 2 per clock with the load on Q" -setup {
+    rename ::jisync::measure_slews ::saved_measure_slews
+    proc ::jisync::measure_slews {} {
+        return {0.122474}
+    }
+} -body {
+    lassign [clock_energy 0.00935083] toggling_1 steady_1
+    lassign [clock_energy 0.05] toggling_2 steady_2
+    set hand [expr {(0.05 - 0.00935083) * 1e-12 * 1.8 * 1.8 / 2}]
+    set measured [expr {$toggling_2 - $toggling_1}]
+    list [expr {abs($measured / $hand - 1) < 0.1}] [expr {abs($steady_2 - $steady_1) < 0.05 * $hand}] \
+        [expr {$toggling_1 - $steady_1 > 0.00935083e-12 * 1.8 * 1.8 / 2}]
+} -cleanup {
+    rename ::jisync::measure_slews {}
+    rename ::saved_measure_slews ::jisync::measure_slews
+} -result {1 1 1}

@@ -2,13 +2,13 @@
 
 jisync is a SKY130 standard-cell library around synchroniser flip-flops, drawn on a 12-track row of our own (jisync12t, 0.46 by 4.08 um). It is a Tcl package that runs inside Magic: every cell is a Tcl procedure that paints its layout from a width vector, and the same package writes the cell's schematic, LEF, Verilog and Liberty. The library serves the timing owner of a test chip that counts free-running ring oscillators against a slow clock.
 
-The central cells are drawn and signed off in layout: the flip-flop dfrtp_1 and the two-stage synchroniser sync2rtp_1, with inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. They are placed and routed in the test block ringcount, a ring of 31 inv_1 that clocks the divider's first flop, through OpenROAD-flow-scripts on our own platform, and the routed ring is simulated in ngspice. The characteriser and the tau benches come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
+The central cells are drawn and signed off in layout: the flip-flop dfrtp_1 and the two-stage synchroniser sync2rtp_1, with inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. They are placed and routed in the test block ringcount, a ring of 31 inv_1 that clocks the divider's first flop, through OpenROAD-flow-scripts on our own platform, and the routed ring is simulated in ngspice. Every cell with an input is characterised in ngspice on its extracted netlist, and the kit cell nearest in function is measured by the same benches for the datasheet. The tau benches come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
 
 ## Building and testing
 
 On a fresh machine of the project's kind, two commands do everything, set-up included:
 
-    make          # the main job: the row template and every cell drawn, with its views, under build/
+    make          # the main job: the row template, every cell drawn and characterised, and the views, under build/
     make test     # the build, the routed block and its ring, the project's tests, and signoff run on the library
 
 `make test` ends with `signoff run signoff/jisync.toml`. The project needs `signoff`, the sign-off command installed on the machine, and only its last line SIGNOFF PASS means the library is signed off. SIGNOFF OPEN means that everything that failed stands in signoff/pending. The tests end with a line of the form `N passed, N failed`.
@@ -26,14 +26,34 @@ Start Magic in the project's root, where `.magicrc` loads the kit's sky130A tech
     jisync::template row12
     jisync::draw inv_1 -w {mn 0.65 mp 1.0}
     jisync::draw sync2rtp_1 -w {mn 0.52 mp 0.84 fb 0.36}
+    jisync::measure sync2rtp_1 -corners {tt_025C_1v80 ss_125C_1v60}
     jisync::views
     jisync::block ringcount
 
 `jisync::block ringcount` runs Yosys, OpenROAD place and route and the GDS merge through ORFS, with a fixed seed, and leaves the routed database, GDS, netlist and parasitics in build/block/ringcount/. It checks first that the block's RTL and every cell's LEF, Liberty and GDS are there, and stops with a message and no GDS when one is missing or empty.
 
+`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs; `make library` measures them all with `jisync::measure_library`.
+
 `jisync::draw` checks the width vector before it paints anything. A vector names the widths it changes, and the cell's committed vector in widths/ gives the rest, so `jisync::draw inv_1 -w {mp 1.2}` keeps the committed mn and prints a line that says so. A vector with an unknown width, a width given twice or that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. With lvt 1, every width that a cell lists in its lvt_widths must also reach the least width of nfet_01v8_lvt. `jisync::views` and the template's files also run in plain tclsh.
 
 Every generator writes under build/. `make views`, which a developer runs and CI never does, copies build/views/ into the committed folders, and signoff's `rebuilt` check compares the two on every run, so a stale committed view fails.
+
+## Budget
+
+CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 from the `make library` run whose views are committed now (8 cores, 2026-12-19), where the measure stage took 4.1 minutes of wall time and 28.7 CPU minutes for all seven cells at both corners. Each family's seconds include the 4 to 5 s in which its process loads the models.
+
+| family | runs, tt_025C_1v80 | s, tt_025C_1v80 | runs, ss_125C_1v60 | s, ss_125C_1v60 |
+|---|---|---|---|---|
+| tables (CLK to Q) | 25 | 13.6 | 25 | 13.0 |
+| reset_tables (RESET_B to Q, four side states a run) | 25 | 23.5 | 25 | 20.8 |
+| setup, both D edges, 3 by 3 | 172 | 44.1 | 197 | 45.1 |
+| hold, both D edges, 3 by 3 | 164 | 37.6 | 183 | 45.4 |
+| recovery and removal, 3 by 3 | 191 | 42.0 | 255 | 51.1 |
+| power (pin charge, input energy, energy per clock) | 5 | 8.6 | 5 | 9.4 |
+| leakage (states, then three operating points) | 4 | 27.9 | 4 | 29.8 |
+| all | 586 | 197 | 694 | 215 |
+
+The same run gave sync2rtp_1 348 and 386 s, the kit's dfrtp_1 181 and 218 s, and each of inv_1, buf_2 and their kit cells 20 to 24 s a corner. Projected from these figures, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 530 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells) takes about 59 CPU minutes of characterisation. The rest of CI took about 8 CPU minutes in the same run (drawing, the block and its ring, our tests and signoff, whose arcs check re-simulated the tables in under a CPU minute), so the full library fits, with about 50 CPU minutes left for the tau benches. A stage that grows is cut by its run count (a smaller constraint grid, fewer points a search, more points a process), never by skipping a cell.
 
 ## Repository
 
