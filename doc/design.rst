@@ -756,8 +756,10 @@ Leakage takes two steps. A transient visits each state (for a flop, every
 level of CLK and D with Q low and high and with RESET_B high, and four
 with RESET_B low) and records every node of the cell at the end of the
 state. Then one operating point holds a copy of the cell in each state,
-at most four copies a process, with its own supply and nodesets at those
-voltages, and the state's leakage is that supply's current. A transient
+with its own supply and nodesets at those voltages, and the state's
+leakage is that supply's current. A process holds at most four flop
+stages (four dfrtp_1 or two sync2rtp_1), because each copy of a stage
+costs ngspice about 25 MB. A transient
 alone will not serve. At reltol 1e-4 the capacitive currents' error is a
 few nA, and even at 1e-6 the stack nodes of a held state are still
 discharging after 30 ns, and read up to fourteen times the operating
@@ -766,8 +768,14 @@ point.
 Energy per clock is drawn from VPWR over four periods of a 10 ns clock
 with the middle load on Q, after two periods to settle, with D steady at 0
 and with D changing in every low phase, so that Q toggles every period.
-signoff does not simulate it, so ``tests/measure.test`` checks it against
-a hand calculation: between loads of 9.35 and 50 fF on Q, the energy per
+One process of 50 points of dfrtp_1's delay tables stayed at 79 MB, what
+the models alone take (``tests/measure.test`` bounds it at 150 MB). The
+largest process, two copies of sync2rtp_1 in a leakage operating point,
+took 121 MB in a run of ``jisync::measure sync2rtp_1 -corners
+tt_025C_1v80``.
+
+signoff does not simulate energy per clock, so ``tests/measure.test``
+checks it against a hand calculation: between loads of 9.35 and 50 fF on Q, the energy per
 clock with D toggling must grow by (50 - 9.35) fF x V^2 / 2 within 10%,
 since VPWR charges the load every other period, while with D steady it
 must not change.
@@ -775,6 +783,34 @@ must not change.
 Constraints of a synchroniser are searched at q1, the first stage's
 node, and only that stage is characterised for them. Its clock-to-Q and
 clear tables come from Q as for a flop, over twice as many clock edges.
+
+Against the kit
+~~~~~~~~~~~~~~~
+
+doc/datasheet.md sets each cell beside its kit cell at tt_025C_1v80. The
+figures below are from the ``make library`` run whose views 7e6d5de
+commits. inv_1 and buf_2 are within 1% to 4% of the kit's cells in delay
+and slew, on the same benches and the same kind of netlist. The fourth
+review's inv_1 stage, 31% slower than the kit's tables, was therefore the
+difference between our extraction and the kit's tables, not between the
+cells.
+
+dfrtp_1 is slower than the kit's flop where its pair sits. CLK to Q rising
+takes 528 ps against 419 ps, because Q rises when sb falls, through the
+slave NAND's two series nFETs of smn (0.42 um) with the output stage as
+their load. Q falling is level (445 against 443 ps). Setup of a falling D is 320 ps
+against 228 ps and removal 639 against 549 ps, at the middle of the
+tables. The master's reset is a clocked NAND that must pull m up against
+the pair, through a 0.42 um hvt pFET, so removal is long and grows to
+1.5 ns at ss_125C_1v60 with 1.5 ns slews. Energy per clock is 1.12 to 1.14
+times the kit flop's.
+
+Leakage is where the svt pair costs most. Whenever m is high, the pair's
+0.84 um pfet_01v8 leaks from VPWR into mb: 210 pA of the 238 pA that the
+flop draws in its reset state at tt_025C_1v80. The mean of the states is
+5.4 times the kit flop's at tt_025C_1v80, and at ss_125C_1v60 the states
+with m high draw 6.8 nW against 0.16 to 0.20 nW for the kit's flop. The
+tuning limits will have to weigh this.
 
 Parts not built yet
 -------------------

@@ -279,6 +279,12 @@ proc jisync::edge_measures {key in in_edge in_count out out_edge out_count vdd f
 
 # families: delay tables
 
+# A bench's phase in ns: the input's ramp, the settling time G and room
+# for the load, at 20 ns a pF
+proc jisync::phase_length {slew load g} {
+    return [format %.4g [expr {$slew / 0.6 + $g + 20.0 * $load}]]
+}
+
 proc jisync::tables_family {subject corner netlist} {
     set c [jisync::corner $corner]
     set vdd [dict get $c vdd]
@@ -323,7 +329,7 @@ proc jisync::tables_family {subject corner netlist} {
     foreach slew $slews {
         set j 0
         foreach load $loads {
-            set h [format %.4g [expr {$slew / 0.6 + $g + 20.0 * $load}]]
+            set h [jisync::phase_length $slew $load $g]
             set measures {}
             set values {}
             foreach {- in_edge out_edge phase} $edges {
@@ -552,7 +558,7 @@ proc jisync::reset_tables_family {subject corner netlist} {
     foreach slew $slews {
         set j 0
         foreach load $loads {
-            set h [format %.4g [expr {$slew / 0.6 + $g + 20.0 * $load}]]
+            set h [jisync::phase_length $slew $load $g]
             set measures {}
             set values {}
             set k 1
@@ -1314,20 +1320,7 @@ proc jisync::measured {cell corner family} {
 # figure is measured on.
 proc jisync::extract_for_measure {cells} {
     set subckts [lmap cell $cells {dict get [jisync::measure_subject $cell] subckt}]
-    set to [jisync::build_dir extracted]
-    set out [jisync::build_dir measure extract]
-    set here [pwd]
-    cd $::jisync::root
-    set status [catch {exec signoff extract [file join signoff jisync.toml] {*}$subckts --to $to --out $out 2>@1} output]
-    cd $here
-    if {$status} {
-        error "jisync: signoff extract failed:\n$output"
-    }
-    foreach subckt $subckts {
-        if {![file readable [file join $to $subckt.spice]]} {
-            error "jisync: signoff extract wrote no [file join $to $subckt.spice]"
-        }
-    }
+    return [jisync::signoff_extract $subckts [jisync::build_dir measure extract]]
 }
 
 # measure CELL ?CELL ...? ?-corners LIST? ?-jobs N?: extract each cell, then
@@ -1364,16 +1357,18 @@ proc jisync::measure {args} {
     jisync::run_families $jobs $workers
     set costs $::jisync::family_costs
     jisync::keep_results $jobs
-    # leakage operating points, at most four states a process, since each
-    # copy of a flop costs ngspice about 25 MB
+    # leakage operating points, at most four flop stages a process, since
+    # each copy of a flop stage costs ngspice about 25 MB
     set after {}
     foreach job $jobs {
         if {![dict exists $job then]} continue
         lassign [dict get $job then] subject corner netlist states nodes folder result
         set point [lindex [jisync::read_points [file join [dict get $job folder] points.txt] [dict get $job fields] [dict get $job points]] 0]
-        for {set first 0} {$first < [llength $states]} {incr first 4} {
+        set stages [expr {[dict exists $subject stages] ? [dict get $subject stages] : 1}]
+        set group [expr {max(1, 4 / $stages)}]
+        for {set first 0} {$first < [llength $states]} {incr first $group} {
             set indices {}
-            for {set k $first} {$k < min($first + 4, [llength $states])} {incr k} {
+            for {set k $first} {$k < min($first + $group, [llength $states])} {incr k} {
                 lappend indices $k
             }
             set deck [jisync::leakage_op_deck $subject $corner $netlist $states $nodes $point $indices]

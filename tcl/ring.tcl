@@ -794,13 +794,13 @@ proc jisync::run_ngspice {path what} {
     return $output
 }
 
-# signoff extract writes CELL.spice for each cell into build/extracted.
-proc jisync::extract_cells {block cells} {
+# signoff extract writes CELL.spice for each cell into build/extracted,
+# and its own files into FOLDER.
+proc jisync::signoff_extract {cells folder} {
     set to [jisync::build_dir extracted]
-    set out [jisync::build_dir ring $block extract]
     set here [pwd]
     cd $::jisync::root
-    set status [catch {exec signoff extract [file join signoff jisync.toml] {*}$cells --to $to --out $out 2>@1} output]
+    set status [catch {exec signoff extract [file join signoff jisync.toml] {*}$cells --to $to --out $folder 2>@1} output]
     cd $here
     if {$status} {
         error "jisync: signoff extract failed:\n$output"
@@ -811,6 +811,10 @@ proc jisync::extract_cells {block cells} {
         }
     }
     return $to
+}
+
+proc jisync::extract_cells {block cells} {
+    return [jisync::signoff_extract $cells [jisync::build_dir ring $block extract]]
 }
 
 proc jisync::ring_table {figures} {

@@ -40,20 +40,20 @@ Every generator writes under build/. `make views`, which a developer runs and CI
 
 ## Budget
 
-CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 from the `make library` run whose views are committed now (8 cores, 2026-12-19), where the measure stage took 4.1 minutes of wall time and 28.7 CPU minutes for all seven cells at both corners. Each family's seconds include the 4 to 5 s in which its process loads the models.
+CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in `.ci/run` on a clean clone of 7e6d5de with 8 cores, where the measure stage took 3.9 minutes of wall time and 27.9 CPU minutes for all seven cells at both corners, and the whole of CI 6.8 minutes of wall time and 33.1 CPU minutes. Each family's seconds include the 4 to 5 s in which its process loads the models.
 
 | family | runs, tt_025C_1v80 | s, tt_025C_1v80 | runs, ss_125C_1v60 | s, ss_125C_1v60 |
 |---|---|---|---|---|
-| tables (CLK to Q) | 25 | 13.6 | 25 | 13.0 |
-| reset_tables (RESET_B to Q, four side states a run) | 25 | 23.5 | 25 | 20.8 |
-| setup, both D edges, 3 by 3 | 172 | 44.1 | 197 | 45.1 |
-| hold, both D edges, 3 by 3 | 164 | 37.6 | 183 | 45.4 |
-| recovery and removal, 3 by 3 | 191 | 42.0 | 255 | 51.1 |
-| power (pin charge, input energy, energy per clock) | 5 | 8.6 | 5 | 9.4 |
-| leakage (states, then three operating points) | 4 | 27.9 | 4 | 29.8 |
-| all | 586 | 197 | 694 | 215 |
+| tables (CLK to Q) | 25 | 15.0 | 25 | 12.9 |
+| reset_tables (RESET_B to Q, four side states a run) | 25 | 25.8 | 25 | 20.2 |
+| setup, both D edges, 3 by 3 | 172 | 40.4 | 197 | 47.8 |
+| hold, both D edges, 3 by 3 | 164 | 44.7 | 183 | 46.7 |
+| recovery and removal, 3 by 3 | 191 | 40.5 | 255 | 50.6 |
+| power (pin charge, input energy, energy per clock) | 5 | 8.6 | 5 | 10.3 |
+| leakage (states, then three operating points) | 4 | 29.2 | 4 | 28.6 |
+| all | 586 | 204 | 694 | 217 |
 
-The same run gave sync2rtp_1 348 and 386 s, the kit's dfrtp_1 181 and 218 s, and each of inv_1, buf_2 and their kit cells 20 to 24 s a corner. Projected from these figures, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 530 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells) takes about 59 CPU minutes of characterisation. The rest of CI took about 8 CPU minutes in the same run (drawing, the block and its ring, our tests and signoff, whose arcs check re-simulated the tables in under a CPU minute), so the full library fits, with about 50 CPU minutes left for the tau benches. A stage that grows is cut by its run count (a smaller constraint grid, fewer points a search, more points a process), never by skipping a cell.
+The same run gave sync2rtp_1 335 and 372 s, the kit's dfrtp_1 163 and 199 s, and each of inv_1, buf_2 and their kit cells 20 to 29 s a corner. Projected from these figures, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 500 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells) takes about 59 CPU minutes of characterisation. The rest of CI took 5.3 CPU minutes in the same run (drawing, views, the block and its ring, our tests, and signoff, whose arcs check re-simulated the tables), so the full library fits, with about 55 CPU minutes left for the tau benches. A stage that grows is cut by its run count (a smaller constraint grid, fewer points a search, more points a process), never by skipping a cell.
 
 ## Repository
 
