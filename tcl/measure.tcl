@@ -389,6 +389,12 @@ proc jisync::run_families {jobs {workers 0}} {
     return [array get family_log]
 }
 
+# Milliseconds now. Magic's interpreter has no clock command, since its
+# own clockwise takes the name, so this calls Tcl's clock by its full name.
+proc jisync::now_ms {} {
+    return [::tcl::clock::milliseconds]
+}
+
 proc jisync::cores {} {
     if {[catch {exec nproc} count] || ![string is integer -strict $count] || $count < 1} {
         return 1
@@ -409,7 +415,7 @@ proc jisync::start_family {job} {
     fconfigure $channel -blocking 0 -buffering line
     dict incr pool running
     set ::jisync::family_log([dict get $job name]) ""
-    set ::jisync::family_start([dict get $job name]) [clock milliseconds]
+    set ::jisync::family_start([dict get $job name]) [jisync::now_ms]
     fileevent $channel readable [list jisync::family_output $channel $job]
 }
 
@@ -436,7 +442,7 @@ proc jisync::family_output {channel job} {
     }
     # runs and seconds of the family, each run an analysis ngspice began
     set runs [regexp -all {Doing analysis at TEMP} $family_log($name)]
-    set seconds [expr {([clock milliseconds] - $::jisync::family_start($name)) / 1000.0}]
+    set seconds [expr {([jisync::now_ms] - $::jisync::family_start($name)) / 1000.0}]
     lappend ::jisync::family_costs [list $name $runs $seconds]
     dict incr pool running -1
     set ::jisync::pool_event $name
@@ -1353,7 +1359,7 @@ proc jisync::measure {args} {
     foreach cell $cells {
         lappend jobs {*}[jisync::measure_jobs $cell $corners]
     }
-    set started [clock milliseconds]
+    set started [jisync::now_ms]
     jisync::run_families $jobs $workers
     set costs $::jisync::family_costs
     jisync::keep_results $jobs
@@ -1382,7 +1388,7 @@ proc jisync::measure {args} {
     jisync::write_costs $costs
     set jobs [concat $jobs $after]
     puts [format "measure: %d families of %s at %s in %.1f s" [llength $jobs] [join $cells {, }] [join $corners {, }] \
-              [expr {([clock milliseconds] - $started) / 1000.0}]]
+              [expr {([jisync::now_ms] - $started) / 1000.0}]]
     return [lmap job $jobs {dict get $job result}]
 }
 

@@ -267,3 +267,29 @@ test energy-hand-load "energy per clock grows by C V^2 / 2 per clock with the lo
     rename ::jisync::measure_slews {}
     rename ::saved_measure_slews ::jisync::measure_slews
 } -result {1 1 1}
+
+# the families' pool inside Magic, where the user calls jisync::measure
+
+test measure-pool-in-magic "the pool of ngspice families runs inside magic -dnull -noconsole" -setup {
+    set run [file join [tcltest::configure -tmpdir] magic_pool]
+    file delete -force $run
+    file mkdir $run
+    set deck [join [list "* pool test" "v1 a 0 1" "r1 a 0 1k" ".control" "set noaskquit" "shell rm -f points.txt" \
+                        "op" "echo \"point \$&v(a)\" >> points.txt" "quit" ".endc" ".end" ""] \n]
+    set script [write_case magic_pool.tcl [join [list \
+        "source [list [file join $::jisync_root jisync.tcl]]" \
+        "set jobs {}" \
+        "foreach k {1 2 3} { lappend jobs \[dict create name pool\$k folder [list $run]/\$k deck [list $deck] points 1\] }" \
+        "jisync::run_families \$jobs 2" \
+        "set values {}" \
+        "foreach k {1 2 3} { lappend values \[dict get \[lindex \[jisync::read_points [list $run]/\$k/points.txt {v} 1\] 0\] v\] }" \
+        "puts \"pool: \$values [expr {[jisync::now_ms] > 0}]\"" \
+        "quit -noprompt"] \n]]
+} -body {
+    set here [pwd]
+    cd $::jisync_root
+    catch {exec magic -dnull -noconsole $script < /dev/null 2>@1} output
+    cd $here
+    regexp -line {^pool: .*$} $output line
+    set line
+} -result {pool: 1 1 1 1}
