@@ -40,7 +40,7 @@ Every generator writes under build/. `make views`, which a developer runs and CI
 
 ## Budget
 
-CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in `.ci/run` on a clean clone of 7e6d5de with 8 cores, where the measure stage took 3.9 minutes of wall time and 27.9 CPU minutes for all seven cells at both corners, and the whole of CI 6.8 minutes of wall time and 33.1 CPU minutes. Each family's seconds include the 4 to 5 s in which its process loads the models.
+CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in `.ci/run` on a clean clone of 7e6d5de with 8 cores, where the measure stage took 3.9 minutes of wall time and 27.9 CPU minutes for all seven cells at both corners, and the whole of CI 6.8 minutes of wall time and 33.1 CPU minutes. Each family's seconds include the 4 to 5 s in which its process loads the models. On 2 cores (`taskset -c 0,1`), `.ci/run` on a clean clone of bfc7e6a took 17.6 minutes of wall time and 32.5 CPU minutes, 13.9 and 27.6 of them in the measure stage.
 
 | family | runs, tt_025C_1v80 | s, tt_025C_1v80 | runs, ss_125C_1v60 | s, ss_125C_1v60 |
 |---|---|---|---|---|
