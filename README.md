@@ -59,7 +59,7 @@ The same run gave sync2rtp_1 335 and 372 s, the kit's dfrtp_1 163 and 199 s, and
 
 | folder | contents |
 |---|---|
-| jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, views, template, and one procedure per cell in tcl/cells/ |
+| jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, the characteriser (tcl/measure.tcl), one file a view, template, and one procedure per cell in tcl/cells/ |
 | widths/ | each cell's committed width vector |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF, Liberty and Verilog models, written by the generators |
 | platform/jisync/ | the ORFS platform of the row: config.mk, SITE, tracks, power grid, taps, dont_touch and RC settings; point PLATFORM_DIR at it after `make library` |
