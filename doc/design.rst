@@ -713,13 +713,23 @@ those files.
 
 Inputs are straight ramps whose 20% to 80% time is the table's slew, so the
 ramp lasts slew / 0.6. Delays are timed at 50% of the supply and slews
-from 20% to 80%, as the Liberty header states. The tables and constraints
-run at ngspice's own step control with reltol 1e-4 and Gear integration.
-With the trapezoidal rule, a 30 ps output edge at a light load rang, and
-its slew came out twice what signoff's own run found. The delay tables
-also set trtol to 0.15, because at the default of 7 ngspice stepped over
-20 ps edges and misread their slews by up to 30%, and at 1 still by
-2.6 ps of 39 ps.
+from 20% to 80%, as the Liberty header states. Every bench runs at
+ngspice's own step control with Gear integration and a truncation error
+(trtol) of 0.15, at reltol 1e-4 for the tables and power and 1e-5 for the
+constraints. With the trapezoidal rule, a 30 ps output edge at a light
+load rang, and its slew came out twice what signoff's own run found. At
+the default trtol of 7 ngspice stepped over 20 ps edges, which misread
+their slews by up to 30% and, as the review of the characteriser found,
+put the hold of a falling D 9 to 23 ps below a run at reltol 1e-6 with
+1 ps steps. The constraints need the tighter reltol because the push-out
+is flat where it crosses 10%, so that 0.3% of delay moves a constraint by
+2 ps: at reltol 1e-4 the setup of a rising D at ss_125C_1v60 came 2.1 ps
+above the tight run, and at 1e-5 within 0.4 ps, for 43% more time a
+search. ``constraint_recheck`` repeats that tight simulation on dfrtp_1's
+setup of a rising D, hold of a falling D and removal at the middle of
+their tables, and ``tests/measure.test`` requires each stated value to
+pass 2 ps on its passing side and fail 2 ps on the other, at both CI
+corners.
 
 A constraint is the least offset at which the first stage's node still
 switches with its clock-to-node delay at most 10% over the settled one,
@@ -747,10 +757,17 @@ operating point, which is where signoff's arcs check starts.
 Pin capacitance is the charge that an input's source gives over the swing,
 for a rising and a falling edge at the middle slew. Energies are drawn
 from VPWR (VPB shares its source), less the mean leakage over the window,
-and less C V^2 of the load where the output rises. The delay tables give
-the output's internal energy at every point, and the power family gives
+and less C V^2 of the load where the output rises. The power family gives
 each input's own energy when the output stays (CLK with D equal to Q, D
-with CLK low, RESET_B with Q low).
+with CLK low, RESET_B with Q low), and the delay tables give the output's
+internal energy at every point. A flop's CLK to Q energy is the clock
+edge's less CLK's own rising energy at the same slew, as in the kit's
+flop, because OpenSTA adds an input pin's internal power to every arc's.
+The energies of one period then add up to the energy per clock: with D
+toggling, CLK's own rise and fall, half of the arc's rise and fall, half
+of D's own and C V^2 / 2 of the load gave within 5% of the bench, where
+the arcs that still held CLK's energy gave 18% more
+(``liberty-energy-sum``).
 
 Leakage takes two steps. A transient visits each state (for a flop, every
 level of CLK and D with Q low and high and with RESET_B high, and four
@@ -798,11 +815,11 @@ cells.
 dfrtp_1 is slower than the kit's flop where its pair sits. CLK to Q rising
 takes 528 ps against 419 ps, because Q rises when sb falls, through the
 slave NAND's two series nFETs of smn (0.42 um) with the output stage as
-their load. Q falling is level (445 against 443 ps). Setup of a falling D is 320 ps
-against 228 ps and removal 639 against 549 ps, at the middle of the
+their load. Q falling is level (445 against 443 ps). Setup of a falling D is 316 ps
+against 225 ps and removal 641 against 545 ps, at the middle of the
 tables. The master's reset is a clocked NAND that must pull m up against
 the pair, through a 0.42 um hvt pFET, so removal is long and grows to
-1.5 ns at ss_125C_1v60 with 1.5 ns slews. Energy per clock is 1.12 to 1.14
+1.5 ns at ss_125C_1v60 with 1.5 ns slews. Energy per clock is 1.11 to 1.14
 times the kit flop's.
 
 Leakage is where the svt pair costs most. Whenever m is high, the pair's

@@ -8,7 +8,7 @@ that would mislead the library's user. The third read the rules that we
 wrote from the second, and the row as drawn, as changes to the
 architecture, and had no part in either. The fourth read the platform,
 the first routed block and its ring bench. The fifth read the two flops,
-their views and their tests. A finding whose part is not
+their views and their tests. The sixth read the characteriser. A finding whose part is not
 built yet names the part that will carry its test, and stands in
 signoff/pending.
 
@@ -333,3 +333,59 @@ from the tau benches, which are not built.
      - low
      - Corrected.
      - doc/design.rst, tests/vector.test.
+
+Review of the characteriser
+---------------------------
+
+One reviewer with no part in the characteriser read tcl/measure.tcl, the
+Liberty, Verilog and datasheet writers, tests/measure.test and the notes,
+measured dfrtp_1 and the kit's flop at tt_025C_1v80 in a clone of its own
+(which reproduced the committed results exactly), and ran its own checks
+through the project's procedures with their bodies changed in a copy.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - At reltol 1e-4 and ngspice's default trtol, constraints carried up to 23 ps of solver error: dfrtp_1's hold of a falling D at the middle point was -122.6 ps against -110.2 ps at reltol 1e-6, trtol 0.15 and 1 ps steps, -327.0 against -307.4 ps at 1.5 ns slews, and -88.0 against -77.5 ps at ss_125C_1v60, so the Liberty was optimistic.
+     - medium
+     - Every bench runs at trtol 0.15, which came within 1.5 ps of the tight run. The recheck test then found the setup of a rising D at ss_125C_1v60 2.1 ps above the tight run, so the constraint benches also run at reltol 1e-5, which came within 0.4 ps. Together they made each constraint search about 1.7 times as long, and wider first windows at the grid's edges, where the seeded windows had missed at ss_125C_1v60 and cost ten more runs, took some of that back.
+     - tests/measure.test (constraint-recheck-dfrtp_1-tt_025C_1v80, constraint-recheck-dfrtp_1-ss_125C_1v60), which failed on the earlier values.
+   * - 2
+     - The CLK to Q arc energy held the clock's own switching, and the CLK pin had its own internal power too, which OpenSTA adds to every arc: the Liberty summed over a period with D toggling gave 125.9 fJ against 106.6 fJ from the bench.
+     - medium
+     - The arc's energy is the clock edge's less CLK's own rising energy at the same slew, as in the kit's flop. signoff's arcs check passes either way.
+     - tests/measure.test (liberty-energy-sum), within 5% with D toggling and with D steady.
+   * - 3
+     - The energy test recomputed energy from the raw points and never called ``cell_figures``, so steady and toggling swapped and doubled in the datasheet's code passed every test.
+     - medium
+     - The energy sum test takes every figure through ``cell_figures``.
+     - tests/measure.test (liberty-energy-sum).
+   * - 4
+     - The 50-point memory test passed with ``save`` and ``destroy all`` both removed (76 to 79 MB against 150 MB), because the plots of this netlist are too small to show in 50 points.
+     - low
+     - The memory bound stays, and a test now checks every family's deck for a ``save`` after each ``reset`` and a ``destroy all`` after each run.
+     - tests/measure.test (memory-50-points, decks-save-destroy).
+   * - 5
+     - No test compared the specify blocks with the Liberty, so rise and fall swapped would pass signoff's range check, and ``$recrem`` was checked by nothing.
+     - low
+     - The blocks are still written from the same figures as the Liberty, and a test reads each of them back from the committed tt Liberty at the stated point, ``$recrem`` included.
+     - tests/measure.test (specify-from-liberty).
+   * - 6
+     - The budget took 120 CPU minutes as 60 wall minutes on 2 cores, but the 2-core run kept 1.85 cores busy, and the projection priced two-input gates like inv_1 and left out the constraint fix.
+     - low
+     - The README budgets at the measured core use of the 2-core run, with the constraint fix and the two-input gates in the projection.
+     - .ci/run's stage table on 2 cores.
+
+The reviewer did not get to a 2-core CI run, a signoff run, sync2rtp_1's
+own families, the 121 MB leakage process or the accuracy of the delay
+tables' slews. The kit Liberty's CLK to Q fall energy (4.5 fJ) is far
+below what our bench measured on the kit's flop before the fix in case 2
+(38.7 fJ), which that fix brings closer; the rest of the gap was not
+looked into.

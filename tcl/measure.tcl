@@ -15,15 +15,23 @@ namespace eval jisync {
     variable removal_level 0.10
     # settling time after an edge, by process, in ns
     variable settle {tt 2.0 ss 4.0}
-    # Transient settings of the tables and constraints: the simulator's own
-    # step control, with Gear integration, because the trapezoidal rule
-    # rang on 30 ps output edges at light loads and misread their slew by
-    # a factor of 2.
-    variable tran_options "reltol=1e-4 method=gear"
-    # The delay tables read the slews of 20 ps edges. ngspice's default
-    # truncation error (trtol 7) stepped over them and misread them by up to
-    # 30%, and a trtol of 1 still by 2.6 ps of 39 ps.
-    variable table_options "reltol=1e-4 method=gear trtol=0.15"
+    # Transient settings of the benches: the simulator's own step control
+    # at reltol 1e-4, with Gear integration, because the trapezoidal rule
+    # rang on 30 ps output edges at light loads and misread their slew by a
+    # factor of 2. At ngspice's default truncation error (trtol 7) the steps
+    # passed over 20 ps edges, which misread their slews by up to 30% and
+    # put holds up to 23 ps from a run at reltol 1e-6 and 1 ps steps; a
+    # trtol of 0.15 keeps both within 1.5 ps.
+    variable tran_options "reltol=1e-4 method=gear trtol=0.15"
+    variable table_options $tran_options
+    # A constraint sits where the push-out crosses 10%, and the push-out is
+    # flat there, so 0.3% of delay moves it by 2 ps: at reltol 1e-4,
+    # dfrtp_1's setup of a rising D at ss_125C_1v60 came 2.1 ps above the
+    # run at reltol 1e-6, and at 1e-5 within 0.4 ps, for 43% more time.
+    variable constraint_options "reltol=1e-5 method=gear trtol=0.15"
+    # the second simulation that a stated constraint is checked against
+    variable recheck_options "reltol=1e-6 method=gear trtol=0.15"
+    variable recheck_step 0.001
     # fast edge of the inputs that a bench does not sweep, in ns
     variable fast_ramp 0.02
     # clock period of the energy-per-clock runs, in ns
@@ -681,7 +689,9 @@ proc jisync::constraint_times {g} {
 # first point takes the whole first window, the rest are seeded from the
 # grid points searched before them, a row's first from the row before, and
 # the others from the point before in the row shifted as the row before it
-# shifted.
+# shifted. The windows of the first row and column are as wide as a row
+# moved at ss_125C_1v60, where narrower ones missed and widened at a cost
+# of ten runs.
 proc jisync::constraint_seed {i j} {
     set first [expr {$::jisync::constraint_first / 2.0}]
     set seeded [expr {$::jisync::constraint_seeded / 2.0}]
@@ -689,12 +699,12 @@ proc jisync::constraint_seed {i j} {
         switch -- $j {
             0 { return [list 0 $first] }
             1 { return [list g_0_0 [expr {$first / 2.5}]] }
-            default { return [list "(2 * g_0_[expr {$j - 1}] - g_0_[expr {$j - 2}])" [expr {$first / 3.0}]] }
+            default { return [list "(2 * g_0_[expr {$j - 1}] - g_0_[expr {$j - 2}])" $first] }
         }
     }
     set up [expr {$i - 1}]
     if {$j == 0} {
-        return [list g_${up}_0 [expr {6 * $seeded}]]
+        return [list g_${up}_0 [expr {12 * $seeded}]]
     }
     set left [expr {$j - 1}]
     return [list "(g_${up}_$j + g_${i}_$left - g_${up}_$left)" $seeded]
@@ -703,8 +713,9 @@ proc jisync::constraint_seed {i j} {
 # One family of constraint searches. KIND is setup, hold or reset; each
 # point is a direction (the data edge, or recovery and removal) and a pair
 # of clock and constrained slews. With PROBE, a dict of direction, i, j and
-# offsets, the family runs no search: it runs that point's bench at each
-# offset and prints what the verdict reads.
+# offsets (and optionally options and step, the transient's settings and
+# largest step), the family runs no search: it runs that point's bench at
+# each offset and prints what the verdict reads.
 proc jisync::constraint_family {subject corner netlist kind {probe {}}} {
     set c [jisync::corner $corner]
     set vdd [dict get $c vdd]
@@ -722,7 +733,11 @@ proc jisync::constraint_family {subject corner netlist kind {probe {}}} {
     set edge "$t1+sc/1.2"
     set load [lindex [jisync::measure_loads $subject] 1]
 
-    set lines [jisync::deck_header $subject $corner $netlist "$kind constraints" $::jisync::tran_options]
+    set options $::jisync::constraint_options
+    if {[dict exists $probe options]} {
+        set options [dict get $probe options]
+    }
+    set lines [jisync::deck_header $subject $corner $netlist "$kind constraints" $options]
     # The preset edge e0 sets the node high for the falling data edges. The
     # reset benches start from the operating point with RESET_B low and
     # have no e0: a clock pulse under reset left charge on the feedback
@@ -773,7 +788,11 @@ proc jisync::constraint_family {subject corner netlist kind {probe {}}} {
                 continue
             }
             set stop [format %.4g [expr {$t1 + $sc / 0.6 + $reach + [lindex $slews end] / 0.6 + 2 * $g}]]
-            set tran [format "tran 10p %s 0 %s" [jisync::ns $stop] [jisync::ns [expr {$stop / 400.0}]]]
+            set tmax [expr {$stop / 400.0}]
+            if {[dict exists $probe step]} {
+                set tmax [dict get $probe step]
+            }
+            set tran [format "tran %s %s 0 %s" [jisync::ns [expr {min(0.01, $tmax)}]] [jisync::ns $stop] [jisync::ns $tmax]]
             set test [expr {$final ? "gt" : "lt"}]
             set measures [list "let tclk = -1" "let tq = -1" "let vend = -1" "let vmax = -1" \
                               "meas tran tclk when v($clock)=$mid rise=[expr {$kind eq "reset" ? 1 : 2}]" \
@@ -1487,6 +1506,10 @@ proc jisync::cell_figures {cell corner} {
             if {$edge eq "rise"} {
                 set energy [expr {$energy - [dict get $point load] * 1e-12 * $vdd * $vdd}]
             }
+            if {[dict get $subject kind] eq "register"} {
+                set own [lindex [dict get $figures pin_energy [dict get $subject clock]] 0 [expr {int([dict get $point i])}]]
+                set energy [expr {$energy - $own * 1e-12}]
+            }
             dict set point energy [expr {$energy * 1e12}]
             lappend rows $point
         }
@@ -1658,4 +1681,59 @@ proc jisync::measure_library {args} {
         }
     }
     return [jisync::measure {*}$cells {*}$args]
+}
+
+# A second simulation of a stated constraint: its bench, run at the
+# recheck settings (reltol 1e-6, steps of at most 1 ps) TOLERANCE ns either
+# side of the figure at the middle point of its table, must pass on the
+# passing side and fail on the other. Returns {KIND DIRECTION VALUE PASSING
+# FAILING VERDICT} for each pair of KIND and DIRECTION in CHECKS.
+proc jisync::constraint_recheck {cell corner checks tolerance} {
+    set subject [jisync::measure_subject $cell]
+    set netlist [jisync::measure_netlist $cell]
+    set vdd [dict get [jisync::corner $corner] vdd]
+    set figures [jisync::cell_figures $cell $corner]
+    set groups {
+        setup/rise {setup_rising rise_constraint} setup/fall {setup_rising fall_constraint}
+        hold/rise {hold_rising rise_constraint} hold/fall {hold_rising fall_constraint}
+        reset/recovery {recovery_rising rise_constraint} reset/removal {removal_rising rise_constraint}
+    }
+    set jobs {}
+    set runs {}
+    foreach {kind direction} $checks {
+        lassign [dict get $groups $kind/$direction] type group
+        set value ""
+        foreach constraint [dict get $figures constraints] {
+            if {[dict get $constraint type] eq $type} {
+                set value [lindex [dict get $constraint $group] 1 1]
+            }
+        }
+        if {$value eq ""} {
+            error "jisync: $cell at $corner states no $type $group"
+        }
+        set probe [dict create direction $direction i 1 j 1 \
+                       offsets [list [expr {$value + $tolerance}] [expr {$value - $tolerance}]] \
+                       options $::jisync::recheck_options step $::jisync::recheck_step]
+        set deck [jisync::constraint_family $subject $corner $netlist $kind $probe]
+        set folder [jisync::build_dir measure $cell $corner recheck $kind-$direction]
+        lappend jobs [dict create name $cell/$corner/recheck/$kind-$direction folder $folder \
+                          deck [dict get $deck deck] points [dict get $deck points] fields [dict get $deck fields]]
+        lappend runs [list $kind $direction $value $folder [dict get $deck fields]]
+    }
+    jisync::run_families $jobs
+    set results {}
+    foreach run $runs {
+        lassign $run kind direction value folder fields
+        lassign [jisync::read_points [file join $folder points.txt] $fields 2] passing failing
+        if {$direction eq "removal"} {
+            set a [dict get $passing vmax]
+            set b [dict get $failing vmax]
+        } else {
+            set final [dict get {setup/rise 1 setup/fall 0 hold/rise 0 hold/fall 1 reset/recovery 1} $kind/$direction]
+            set a [jisync::push_out_ratio $passing $vdd $final]
+            set b [jisync::push_out_ratio $failing $vdd $final]
+        }
+        lappend results [list $kind $direction $value $a $b [jisync::first_stage_verdict $direction $a $b $vdd]]
+    }
+    return $results
 }

@@ -293,3 +293,125 @@ test measure-pool-in-magic "the pool of ngspice families runs inside magic -dnul
     regexp -line {^pool: .*$} $output line
     set line
 } -result {pool: 1 1 1 1}
+
+# a second simulation of stated constraints
+
+foreach corner {tt_025C_1v80 ss_125C_1v60} {
+    test constraint-recheck-dfrtp_1-$corner "dfrtp_1's stated setup and hold stand within 2 ps of a run at reltol 1e-6 and 1 ps steps at $corner" -body {
+        set broken {}
+        foreach check [jisync::constraint_recheck dfrtp_1 $corner {setup rise hold fall reset removal} 0.002] {
+            lassign $check kind direction value passing failing verdict
+            if {$verdict ne "held"} {
+                lappend broken [format "%s %s at %.4f ns: %s and %s" $kind $direction $value $passing $failing]
+            }
+        }
+        set broken
+    } -result {}
+}
+
+# the decks' memory discipline
+
+test decks-save-destroy "every family saves only its measured vectors after each reset and drops each plot" -body {
+    set subject [jisync::measure_subject dfrtp_1]
+    set netlist [jisync::measure_netlist dfrtp_1]
+    set wrong {}
+    foreach family {tables reset_tables setup hold reset_constraints power leakage_states} {
+        set lines [split [dict get [jisync::family_deck $subject tt_025C_1v80 $netlist $family] deck] \n]
+        set resets 0
+        set saves 0
+        set trans 0
+        set destroys 0
+        foreach line $lines {
+            set line [string trim $line]
+            switch -glob -- $line {
+                reset { incr resets }
+                "save *" { incr saves }
+                "tran *" { incr trans }
+                "destroy all" { incr destroys }
+            }
+        }
+        if {!$resets || $resets != $saves || $trans != $destroys} {
+            lappend wrong "$family: $resets resets, $saves saves, $trans runs, $destroys destroys"
+        }
+    }
+    set wrong
+} -result {}
+
+# the Liberty's energies against the energy per clock
+
+# Over one period with D toggling, the Liberty gives CLK's own rise and fall,
+# half of the CLK to Q arc's rise and fall (Q changes every period), half of
+# D's own rise and fall, and C V^2 / 2 of the load; with D steady only CLK's
+# own. Both must match the bench's energy per clock, which counts every
+# edge once, within 5%; an arc that holds CLK's own energy as well is 18%
+# over.
+test liberty-energy-sum "the Liberty's energies of one period match dfrtp_1's energy per clock" -setup {
+    set build [fresh_build]
+    file copy [file join $::measure_cases results] [file join $build measure]
+} -body {
+    set figures [jisync::cell_figures dfrtp_1 tt_025C_1v80]
+    set vdd 1.8
+    set load [lindex [dict get $figures loads] 2]
+    lassign [dict get $figures pin_energy CLK] clock_rise clock_fall
+    lassign [dict get $figures pin_energy D] data_rise data_fall
+    set arc [lindex [dict get $figures arcs] 0]
+    set own [expr {[lindex $clock_rise 0] + [lindex $clock_fall 0]}]
+    set steady $own
+    set toggling [expr {$own + ([lindex [dict get $arc rise_power] 0 2] + [lindex [dict get $arc fall_power] 0 2]) / 2.0 \
+                            + ([lindex $data_rise 0] + [lindex $data_fall 0]) / 2.0 + $load * $vdd * $vdd / 2.0}]
+    set bench_steady [dict get $figures energy_per_clock steady]
+    set bench_toggling [dict get $figures energy_per_clock toggling]
+    list [expr {abs($steady / $bench_steady - 1) < 0.05}] [expr {abs($toggling / $bench_toggling - 1) < 0.05}]
+} -cleanup {
+    restore_build
+} -result {1 1}
+
+# the specify blocks against the Liberty they come from
+
+# The value of GROUP in the timing group of PIN related to RELATED with
+# TYPE, in the Liberty TEXT of CELL, at row I and column J
+proc liberty_entry {text cell pin related type group i j} {
+    set start [string first "cell (\"$cell\")" $text]
+    set end [string first "\n    cell (" $text [expr {$start + 1}]]
+    set body [string range $text $start [expr {$end < 0 ? "end" : $end}]]
+    set at [string first "pin (\"$pin\")" $body]
+    set body [string range $body $at end]
+    set next [string first "\n        pin (" $body 1]
+    set body [string range $body 0 [expr {$next < 0 ? "end" : $next}]]
+    foreach timing [lrange [split [string map [list "timing () \{" \x01] $body] \x01] 1 end] {
+        if {[string first "related_pin : \"$related\";" $timing] < 0} continue
+        if {$type ne "" && [string first "timing_type : \"$type\";" $timing] < 0} continue
+        set at [string first "$group (" $timing]
+        if {$at < 0} continue
+        set table [string range $timing $at [string first "\}" $timing $at]]
+        set rows [regexp -all -inline {"[-0-9., ]+"} [string range $table [string first "values" $table] end]]
+        return [lindex [split [string trim [lindex $rows $i] \"] ,] $j]
+    }
+    error "no $group of $cell $pin from $related ($type)"
+}
+
+test specify-from-liberty "every specify delay and constraint of the flops is the tt Liberty's at the stated point" -body {
+    set text [join [jisync::read_lines [file join $::jisync_root lib jisync__tt_025C_1v80.lib] "the tt Liberty"] \n]
+    set wrong {}
+    foreach name {dfrtp_1 sync2rtp_1} {
+        set full [jisync::full_name $name]
+        set verilog [join [jisync::read_lines [file join $::jisync_root verilog $full.v] "the model"] \n]
+        regexp {\(posedge CLK => \(Q \+: D\)\) = \(([-0-9.]+), ([-0-9.]+)\)} $verilog -> rise fall
+        regexp {\(negedge RESET_B => \(Q \+: RESET_B\)\) = \(([-0-9.]+), ([-0-9.]+)\)} $verilog -> clear -
+        regexp {\$setuphold\(posedge CLK, posedge D, ([-0-9.]+), ([-0-9.]+)\)} $verilog -> setup_rise hold_rise
+        regexp {\$setuphold\(posedge CLK, negedge D, ([-0-9.]+), ([-0-9.]+)\)} $verilog -> setup_fall hold_fall
+        regexp {\$recrem\(posedge RESET_B, posedge CLK, ([-0-9.]+), ([-0-9.]+)\)} $verilog -> recovery removal
+        foreach {value pin related type group i j} [list \
+            $rise Q CLK rising_edge cell_rise 2 2 $fall Q CLK rising_edge cell_fall 2 2 \
+            $clear Q RESET_B clear cell_fall 2 2 \
+            $setup_rise D CLK setup_rising rise_constraint 1 1 $hold_rise D CLK hold_rising rise_constraint 1 1 \
+            $setup_fall D CLK setup_rising fall_constraint 1 1 $hold_fall D CLK hold_rising fall_constraint 1 1 \
+            $recovery RESET_B CLK recovery_rising rise_constraint 1 1 $removal RESET_B CLK removal_rising rise_constraint 1 1] {
+            set entry [liberty_entry $text $full $pin $related $type $group $i $j]
+            if {abs($entry - $value) > 0.00006} {
+                lappend wrong "$full $pin $type $group: specify $value, Liberty $entry"
+            }
+        }
+    }
+    set wrong
+} -result {}

@@ -28,8 +28,8 @@ module jisync__dfrtp_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.5282, 0.4454);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2894, 0.2894);
-        $setuphold(posedge CLK, posedge D, 0.1366, -0.0945);
-        $setuphold(posedge CLK, negedge D, 0.3203, -0.1226);
-        $recrem(posedge RESET_B, posedge CLK, -0.3351, 0.6394);
+        $setuphold(posedge CLK, posedge D, 0.1304, -0.0858);
+        $setuphold(posedge CLK, negedge D, 0.3156, -0.1102);
+        $recrem(posedge RESET_B, posedge CLK, -0.3354, 0.6412);
     endspecify
 endmodule

@@ -34,8 +34,8 @@ module jisync__sync2rtp_1 (
     specify
         (posedge CLK => (Q +: D)) = (0.5529, 0.4642);
         (negedge RESET_B => (Q +: RESET_B)) = (0.2893, 0.2893);
-        $setuphold(posedge CLK, posedge D, 0.1178, -0.0673);
-        $setuphold(posedge CLK, negedge D, 0.2862, -0.0925);
-        $recrem(posedge RESET_B, posedge CLK, -0.3519, 0.6669);
+        $setuphold(posedge CLK, posedge D, 0.1100, -0.0594);
+        $setuphold(posedge CLK, negedge D, 0.2806, -0.0842);
+        $recrem(posedge RESET_B, posedge CLK, -0.3523, 0.6677);
     endspecify
 endmodule
