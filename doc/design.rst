@@ -805,7 +805,7 @@ Against the kit
 ~~~~~~~~~~~~~~~
 
 doc/datasheet.md sets each cell beside its kit cell at tt_025C_1v80. The
-figures below are from the ``make library`` run whose views 7e6d5de
+figures below are from the ``make library`` run whose views 32a93a2
 commits. inv_1 and buf_2 are within 1% to 4% of the kit's cells in delay
 and slew, on the same benches and the same kind of netlist. The fourth
 review's inv_1 stage, 31% slower than the kit's tables, was therefore the

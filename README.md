@@ -40,20 +40,22 @@ Every generator writes under build/. `make views`, which a developer runs and CI
 
 ## Budget
 
-CI must end within 60 minutes on a machine of 2 cores, so the whole of it, signoff's own re-simulation included, must stay under 120 CPU minutes. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in `.ci/run` on a clean clone of 7e6d5de with 8 cores, where the measure stage took 3.9 minutes of wall time and 27.9 CPU minutes for all seven cells at both corners, and the whole of CI 6.8 minutes of wall time and 33.1 CPU minutes. Each family's seconds include the 4 to 5 s in which its process loads the models. On 2 cores (`taskset -c 0,1`), `.ci/run` on a clean clone of bfc7e6a took 17.6 minutes of wall time and 32.5 CPU minutes, 13.9 and 27.6 of them in the measure stage.
+CI must end within 60 minutes on a machine of 2 cores. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in the `make library` run whose views 32a93a2 commits (8 cores), where the measure stage took 5.3 minutes of wall time and 36.2 CPU minutes for all seven cells at both corners. Each family's seconds include the 4 to 5 s in which its process loads the models. The constraint searches run at reltol 1e-5 (doc/design.rst, Characterisation), which makes them about 1.7 times as long as at 1e-4.
 
 | family | runs, tt_025C_1v80 | s, tt_025C_1v80 | runs, ss_125C_1v60 | s, ss_125C_1v60 |
 |---|---|---|---|---|
-| tables (CLK to Q) | 25 | 15.0 | 25 | 12.9 |
-| reset_tables (RESET_B to Q, four side states a run) | 25 | 25.8 | 25 | 20.2 |
-| setup, both D edges, 3 by 3 | 172 | 40.4 | 197 | 47.8 |
-| hold, both D edges, 3 by 3 | 164 | 44.7 | 183 | 46.7 |
-| recovery and removal, 3 by 3 | 191 | 40.5 | 255 | 50.6 |
-| power (pin charge, input energy, energy per clock) | 5 | 8.6 | 5 | 10.3 |
-| leakage (states, then three operating points) | 4 | 29.2 | 4 | 28.6 |
-| all | 586 | 204 | 694 | 217 |
+| tables (CLK to Q) | 25 | 13.5 | 25 | 13.6 |
+| reset_tables (RESET_B to Q, four side states a run) | 25 | 20.8 | 25 | 20.3 |
+| setup, both D edges, 3 by 3 | 170 | 73.9 | 182 | 76.1 |
+| hold, both D edges, 3 by 3 | 170 | 74.9 | 170 | 77.1 |
+| recovery and removal, 3 by 3 | 175 | 45.5 | 195 | 51.6 |
+| power (pin charge, input energy, energy per clock) | 5 | 12.2 | 5 | 12.3 |
+| leakage (states, then three operating points) | 4 | 23.8 | 4 | 23.8 |
+| all | 574 | 265 | 606 | 275 |
 
-The same run gave sync2rtp_1 335 and 372 s, the kit's dfrtp_1 163 and 199 s, and each of inv_1, buf_2 and their kit cells 20 to 29 s a corner. Projected from these figures, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 500 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells) takes about 59 CPU minutes of characterisation. The rest of CI took 5.3 CPU minutes in the same run (drawing, views, the block and its ring, our tests, and signoff, whose arcs check re-simulated the tables), so the full library fits, with about 55 CPU minutes left for the tau benches. A stage that grows is cut by its run count (a smaller constraint grid, fewer points a search, more points a process), never by skipping a cell.
+The same run gave sync2rtp_1 498 and 486 s, the kit's dfrtp_1 235 and 247 s, and each of inv_1, buf_2 and their kit cells 18 to 24 s a corner.
+
+On 2 cores, CI keeps about 1.85 cores busy (the 2-core run of bfc7e6a used 32.5 CPU minutes in 17.6 minutes of wall time), so 60 minutes hold about 111 CPU minutes. Projected from the seconds above, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 710 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells, the two-input gates at 1.5 times inv_1) takes about 74 CPU minutes of characterisation, and the rest of CI about 7. That leaves about 30 CPU minutes for the tau benches, short of the plan's 40 (88 runs at 1.7 s for eight flop equivalents at two corners). So the full library fits without tau, and with tau it does not yet. The cuts to make, by run count and never by skipping a cell: the synchronisers' constraint searches run on a netlist of two or three stages and cost twice or three times a flop's, the three leakage operating points of a flop could share one process, and every family pays 4 to 5 s to load the models, 98 times a run now.
 
 ## Repository
 
