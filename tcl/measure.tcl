@@ -1584,62 +1584,69 @@ proc jisync::cell_figures {cell corner} {
 
 # first-stage constraints
 
-# The stated constraints of CELL at CORNER, each at the middle point of
-# its table, run on the bench that found them: at the constraint the first
-# stage's node must push out by 10% or less (removal: stay below 10% of the
-# supply), and 30% inside it, toward the violating side, it must push out
-# by more (removal: move). Returns a list of {KIND DIRECTION VALUE AT INSIDE
-# VERDICT}, the push-outs as ratios (removal: the node's highest voltage).
-proc jisync::first_stage_check {cell corner} {
+# Constraints of CELL at CORNER, each at the middle point of its table, run
+# again on the bench that found them, at a passing and a failing offset
+# that OFFSETS (a lambda of the stated value) gives, with EXTRA (options,
+# step) merged into the probe. Returns {KIND DIRECTION VALUE PASSING
+# FAILING VERDICT} for each pair of KIND and DIRECTION in CHECKS, the
+# push-outs as ratios (removal: the node's highest voltage).
+proc jisync::probe_constraints {cell corner checks offsets extra what} {
     set subject [jisync::measure_subject $cell]
     set netlist [jisync::measure_netlist $cell]
     set vdd [dict get [jisync::corner $corner] vdd]
     set figures [jisync::cell_figures $cell $corner]
-    set ci 1
-    set cj 1
-    set wanted {
-        setup rise {setup_rising rise_constraint} setup fall {setup_rising fall_constraint}
-        hold rise {hold_rising rise_constraint} hold fall {hold_rising fall_constraint}
-        reset recovery {recovery_rising rise_constraint} reset removal {removal_rising rise_constraint}
+    set groups {
+        setup/rise {setup_rising rise_constraint} setup/fall {setup_rising fall_constraint}
+        hold/rise {hold_rising rise_constraint} hold/fall {hold_rising fall_constraint}
+        reset/recovery {recovery_rising rise_constraint} reset/removal {removal_rising rise_constraint}
     }
     set jobs {}
-    set checks {}
-    set k 0
-    foreach {kind direction use} $wanted {
-        lassign $use type group
+    set runs {}
+    foreach {kind direction} $checks {
+        lassign [dict get $groups $kind/$direction] type group
         set value ""
         foreach constraint [dict get $figures constraints] {
             if {[dict get $constraint type] eq $type} {
-                set value [lindex [dict get $constraint $group] $ci $cj]
+                set value [lindex [dict get $constraint $group] 1 1]
             }
         }
         if {$value eq ""} {
             error "jisync: $cell at $corner states no $type $group"
         }
-        set inside [expr {$value - 0.3 * abs($value)}]
-        set probe [dict create direction $direction i $ci j $cj offsets [list $value $inside]]
+        set probe [dict merge [dict create direction $direction i 1 j 1 offsets [apply $offsets $value]] $extra]
         set deck [jisync::constraint_family $subject $corner $netlist $kind $probe]
-        set folder [jisync::build_dir measure $cell $corner check $kind-$direction]
-        lappend jobs [dict create name $cell/$corner/check/$kind-$direction folder $folder \
+        set folder [jisync::build_dir measure $cell $corner $what $kind-$direction]
+        lappend jobs [dict create name $cell/$corner/$what/$kind-$direction folder $folder \
                           deck [dict get $deck deck] points [dict get $deck points] fields [dict get $deck fields]]
-        lappend checks [list $kind $direction $value $folder [dict get $deck fields]]
+        lappend runs [list $kind $direction $value $folder [dict get $deck fields]]
     }
     jisync::run_families $jobs
     set results {}
-    foreach check $checks {
-        lassign $check kind direction value folder fields
-        lassign [jisync::read_points [file join $folder points.txt] $fields 2] at inside
+    foreach run $runs {
+        lassign $run kind direction value folder fields
+        lassign [jisync::read_points [file join $folder points.txt] $fields 2] passing failing
         if {$direction eq "removal"} {
-            set a [dict get $at vmax]
-            set b [dict get $inside vmax]
+            set a [dict get $passing vmax]
+            set b [dict get $failing vmax]
         } else {
             set final [dict get {setup/rise 1 setup/fall 0 hold/rise 0 hold/fall 1 reset/recovery 1} $kind/$direction]
-            set a [jisync::push_out_ratio $at $vdd $final]
-            set b [jisync::push_out_ratio $inside $vdd $final]
+            set a [jisync::push_out_ratio $passing $vdd $final]
+            set b [jisync::push_out_ratio $failing $vdd $final]
         }
         lappend results [list $kind $direction $value $a $b [jisync::first_stage_verdict $direction $a $b $vdd]]
     }
     return $results
+}
+
+# The stated constraints of a synchroniser at its first stage: at the
+# constraint the node must push out by 10% or less (removal: stay below 10%
+# of the supply), and 30% inside it, toward the violating side, by more
+# (removal: move).
+proc jisync::first_stage_check {cell corner} {
+    set checks {setup rise setup fall hold rise hold fall reset recovery reset removal}
+    return [jisync::probe_constraints $cell $corner $checks {{value} {
+        list $value [expr {$value - 0.3 * abs($value)}]
+    }} {} check]
 }
 
 # A probe run's delay over the settled one; a node that never switched, or
@@ -1683,57 +1690,12 @@ proc jisync::measure_library {args} {
     return [jisync::measure {*}$cells {*}$args]
 }
 
-# A second simulation of a stated constraint: its bench, run at the
+# A second simulation of stated constraints: each one's bench, run at the
 # recheck settings (reltol 1e-6, steps of at most 1 ps) TOLERANCE ns either
 # side of the figure at the middle point of its table, must pass on the
-# passing side and fail on the other. Returns {KIND DIRECTION VALUE PASSING
-# FAILING VERDICT} for each pair of KIND and DIRECTION in CHECKS.
+# passing side and fail on the other.
 proc jisync::constraint_recheck {cell corner checks tolerance} {
-    set subject [jisync::measure_subject $cell]
-    set netlist [jisync::measure_netlist $cell]
-    set vdd [dict get [jisync::corner $corner] vdd]
-    set figures [jisync::cell_figures $cell $corner]
-    set groups {
-        setup/rise {setup_rising rise_constraint} setup/fall {setup_rising fall_constraint}
-        hold/rise {hold_rising rise_constraint} hold/fall {hold_rising fall_constraint}
-        reset/recovery {recovery_rising rise_constraint} reset/removal {removal_rising rise_constraint}
-    }
-    set jobs {}
-    set runs {}
-    foreach {kind direction} $checks {
-        lassign [dict get $groups $kind/$direction] type group
-        set value ""
-        foreach constraint [dict get $figures constraints] {
-            if {[dict get $constraint type] eq $type} {
-                set value [lindex [dict get $constraint $group] 1 1]
-            }
-        }
-        if {$value eq ""} {
-            error "jisync: $cell at $corner states no $type $group"
-        }
-        set probe [dict create direction $direction i 1 j 1 \
-                       offsets [list [expr {$value + $tolerance}] [expr {$value - $tolerance}]] \
-                       options $::jisync::recheck_options step $::jisync::recheck_step]
-        set deck [jisync::constraint_family $subject $corner $netlist $kind $probe]
-        set folder [jisync::build_dir measure $cell $corner recheck $kind-$direction]
-        lappend jobs [dict create name $cell/$corner/recheck/$kind-$direction folder $folder \
-                          deck [dict get $deck deck] points [dict get $deck points] fields [dict get $deck fields]]
-        lappend runs [list $kind $direction $value $folder [dict get $deck fields]]
-    }
-    jisync::run_families $jobs
-    set results {}
-    foreach run $runs {
-        lassign $run kind direction value folder fields
-        lassign [jisync::read_points [file join $folder points.txt] $fields 2] passing failing
-        if {$direction eq "removal"} {
-            set a [dict get $passing vmax]
-            set b [dict get $failing vmax]
-        } else {
-            set final [dict get {setup/rise 1 setup/fall 0 hold/rise 0 hold/fall 1 reset/recovery 1} $kind/$direction]
-            set a [jisync::push_out_ratio $passing $vdd $final]
-            set b [jisync::push_out_ratio $failing $vdd $final]
-        }
-        lappend results [list $kind $direction $value $a $b [jisync::first_stage_verdict $direction $a $b $vdd]]
-    }
-    return $results
+    set extra [dict create options $::jisync::recheck_options step $::jisync::recheck_step]
+    set offsets [list {value} [format {list [expr {$value + %s}] [expr {$value - %s}]} $tolerance $tolerance]]
+    return [jisync::probe_constraints $cell $corner $checks $offsets $extra recheck]
 }
