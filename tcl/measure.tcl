@@ -287,6 +287,57 @@ proc jisync::edge_measures {key in in_edge in_count out out_edge out_count vdd f
 
 # families: delay tables
 
+# A delay table point: each edge {- IN_EDGE OUT_EDGE PHASE} of the input
+# IN (CLK of a register, whose Nth rise is phase 2(N - 1)) timed to OUT
+proc jisync::table_point {kind in out vdd start edges h} {
+    set measures {}
+    set values {}
+    foreach {- in_edge out_edge phase} $edges {
+        set key [dict get {R rise F fall} $out_edge]
+        set in_count [expr {$kind eq "logic" ? 1 : $phase / 2 + 1}]
+        set from [expr {$start + $phase * $h}]
+        lappend measures {*}[jisync::edge_measures $key $in $in_edge $in_count $out $out_edge 1 $vdd $from [expr {$from + $h}]]
+        dict set values $key "\$&d_$key \$&s_$key \$&q_$key"
+    }
+    return [list $measures [list [dict get $values rise] [dict get $values fall]]]
+}
+
+# A clear arc point: RESET_B's Kth fall at each phase of EVENTS timed to
+# Q's Kth fall
+proc jisync::clear_point {events clear out vdd start h} {
+    set measures {}
+    set values {}
+    set k 1
+    foreach phase $events {
+        set from [expr {$start + $phase * $h}]
+        lappend measures {*}[jisync::edge_measures e$k $clear F $k $out F $k $vdd $from [expr {$from + $h}]]
+        lappend values "\$&d_e$k \$&s_e$k \$&q_e$k"
+        incr k
+    }
+    return [list $measures $values]
+}
+
+# The .control blocks of a table bench, one a slew and load, each of
+# PHASES phases after START. POINT, a command that takes the phase length
+# h, gives the point's measures and the values its line prints.
+proc jisync::grid_points {slews loads g start phases point} {
+    set body {}
+    set i 0
+    foreach slew $slews {
+        set j 0
+        foreach load $loads {
+            set h [jisync::phase_length $slew $load $g]
+            lassign [{*}$point $h] measures values
+            set stop [expr {$start + $phases * $h}]
+            lappend body [jisync::point_lines [dict create s $slew h $h cl ${load}p] $stop $measures \
+                              "point $i $j $slew $load $h [join $values]"]
+            incr j
+        }
+        incr i
+    }
+    return $body
+}
+
 # A bench's phase in ns: the input's ramp, the settling time G and room
 # for the load, at 20 ns a pF
 proc jisync::phase_length {slew load g} {
@@ -300,8 +351,8 @@ proc jisync::tables_family {subject corner netlist} {
     set slews [jisync::measure_slews]
     set loads [jisync::measure_loads $subject]
     set lines [jisync::deck_header $subject $corner $netlist "delay tables" $::jisync::table_options]
-    lappend lines ".param s=0.1 h=3 cl=1f" "cload [string tolower [lindex [dict get $subject outputs] 0]] 0 {cl}"
     set out [string tolower [lindex [dict get $subject outputs] 0]]
+    lappend lines ".param s=0.1 h=3 cl=1f" "cload $out 0 {cl}"
     set start 0.2
 
     if {[dict get $subject kind] eq "logic"} {
@@ -332,35 +383,8 @@ proc jisync::tables_family {subject corner netlist} {
     }
     set save [list v($in) v($out) i(vvpwr)]
 
-    set body {}
-    set i 0
-    foreach slew $slews {
-        set j 0
-        foreach load $loads {
-            set h [jisync::phase_length $slew $load $g]
-            set measures {}
-            set values {}
-            foreach {- in_edge out_edge phase} $edges {
-                set key [dict get {R rise F fall} $out_edge]
-                if {[dict get $subject kind] eq "logic"} {
-                    set in_pin $in
-                    set in_count 1
-                } else {
-                    set in_pin $clock
-                    set in_count [expr {$phase / 2 + 1}]
-                }
-                set from [expr {$start + $phase * $h}]
-                lappend measures {*}[jisync::edge_measures $key $in_pin $in_edge $in_count $out $out_edge 1 $vdd $from [expr {$from + $h}]]
-                dict set values $key "\$&d_$key \$&s_$key \$&q_$key"
-            }
-            set values [list [dict get $values rise] [dict get $values fall]]
-            set stop [expr {$start + $span * $h}]
-            lappend body [jisync::point_lines [dict create s $slew h $h cl ${load}p] $stop $measures \
-                              "point $i $j $slew $load $h [join $values]"]
-            incr j
-        }
-        incr i
-    }
+    set point [list jisync::table_point [dict get $subject kind] $in $out $vdd $start $edges]
+    set body [jisync::grid_points $slews $loads $g $start $span $point]
     lappend lines {*}[jisync::control_lines $body [llength $body] $save]
     return [dict create deck [join $lines \n] points [llength $body] \
                 fields {i j slew load window d_rise s_rise q_rise d_fall s_fall q_fall}]
@@ -566,32 +590,14 @@ proc jisync::reset_tables_family {subject corner netlist} {
         [jisync::pwl_source $data $data [jisync::wave 1 [jisync::phase_edges [dict get $schedule data] $start s/0.6] $vdd]] \
         [jisync::pwl_source $clear $clear [jisync::wave 0 [jisync::phase_edges [dict get $schedule clear] $start s/0.6] $vdd]]
 
-    set body {}
     set fields {i j slew load window}
-    set i 0
-    foreach slew $slews {
-        set j 0
-        foreach load $loads {
-            set h [jisync::phase_length $slew $load $g]
-            set measures {}
-            set values {}
-            set k 1
-            foreach phase [dict get $schedule events] {
-                set from [expr {$start + $phase * $h}]
-                lappend measures {*}[jisync::edge_measures e$k $clear F [expr {$k}] $out F $k $vdd $from [expr {$from + $h}]]
-                lappend values "\$&d_e$k \$&s_e$k \$&q_e$k"
-                if {$i == 0 && $j == 0} {
-                    lappend fields d_e$k s_e$k q_e$k
-                }
-                incr k
-            }
-            set stop [expr {$start + [dict get $schedule phases] * $h}]
-            lappend body [jisync::point_lines [dict create s $slew h $h cl ${load}p] $stop $measures \
-                              "point $i $j $slew $load $h [join $values]"]
-            incr j
-        }
-        incr i
+    set k 1
+    foreach phase [dict get $schedule events] {
+        lappend fields d_e$k s_e$k q_e$k
+        incr k
     }
+    set point [list jisync::clear_point [dict get $schedule events] $clear $out $vdd $start]
+    set body [jisync::grid_points $slews $loads $g $start [dict get $schedule phases] $point]
     lappend lines {*}[jisync::control_lines $body [llength $body] [list v($clear) v($out) i(vvpwr)]]
     return [dict create deck [join $lines \n] points [llength $body] fields $fields]
 }
@@ -851,6 +857,18 @@ proc jisync::constraint_family {subject corner netlist kind {probe {}}} {
 
 # families: power, leakage and pin capacitance
 
+# Move PIN to VALUE at T with a fast edge, in the caller's dicts of edges
+# and levels, unless it is there already; says whether it moved
+proc jisync::drive {edges_name level_name pin value t} {
+    upvar 1 $edges_name edges $level_name level
+    if {[dict get $level $pin] == $value} {
+        return 0
+    }
+    dict lappend edges $pin [list $t $value $::jisync::fast_ramp]
+    dict set level $pin $value
+    return 1
+}
+
 # One waveform of every input and the windows to measure, in ns. The run
 # holds the leakage states, each input's toggles at slew s (pin charge and
 # internal energy), and for a register a run of clocks with D steady and one
@@ -862,7 +880,6 @@ proc jisync::power_schedule {subject g plateau} {
     set t 1.0
     set edges [dict create]
     set windows {}
-    set states {}
     foreach pin [dict get $subject inputs] {
         dict set edges [string tolower $pin] {}
     }
@@ -900,29 +917,19 @@ proc jisync::power_schedule {subject g plateau} {
     set step [expr {$g + 0.5}]
     # leakage: RESET_B low in four states of CLK and D
     foreach {c d} {0 0 0 1 1 1 1 0} {
-        foreach pin [list $clock $data] value [list $c $d] {
-            if {[dict get $level $pin] != $value} {
-                dict lappend edges $pin [list $t $value $f]
-                dict set level $pin $value
-            }
-        }
+        jisync::drive edges level $clock $c $t
+        jisync::drive edges level $data $d $t
         set t [expr {$t + $plateau}]
         lappend windows [list leak [expr {$t - $tail}] $t [jisync::state_when [list 0 $RB $c $CLK $d $D 0 $Q]]]
     }
-    foreach pin [list $clock $data] {
-        if {[dict get $level $pin]} {
-            dict lappend edges $pin [list $t 0 $f]
-            dict set level $pin 0
-        }
-    }
+    jisync::drive edges level $clock 0 $t
+    jisync::drive edges level $data 0 $t
     dict lappend edges $clear [list $t 1 $f]
     set t [expr {$t + $step}]
     # leakage: Q filled with each level, then CLK and D in four states;
     # CLK rises only while D equals Q, so Q keeps its level
     foreach q {0 1} {
-        if {[dict get $level $data] != $q} {
-            dict lappend edges $data [list $t $q $f]
-            dict set level $data $q
+        if {[jisync::drive edges level $data $q $t]} {
             set t [expr {$t + $step}]
         }
         for {set k 0} {$k < $n} {incr k} {
@@ -931,28 +938,18 @@ proc jisync::power_schedule {subject g plateau} {
         }
         foreach {c d} [list 0 $q 0 [expr {!$q}] 1 $q 1 [expr {!$q}]] {
             if {$c && ![dict get $level $clock]} {
-                if {[dict get $level $data] != $q} {
-                    dict lappend edges $data [list $t $q $f]
-                    dict set level $data $q
+                if {[jisync::drive edges level $data $q $t]} {
                     set t [expr {$t + $step}]
                 }
-                dict lappend edges $clock [list $t 1 $f]
-                dict set level $clock 1
+                jisync::drive edges level $clock 1 $t
                 set t [expr {$t + $step}]
             }
-            if {[dict get $level $data] != $d} {
-                dict lappend edges $data [list $t $d $f]
-                dict set level $data $d
-            }
+            jisync::drive edges level $data $d $t
             set t [expr {$t + $plateau}]
             lappend windows [list leak [expr {$t - $tail}] $t [jisync::state_when [list 1 $RB $c $CLK $d $D $q $Q]]]
         }
-        foreach pin [list $data $clock] {
-            if {[dict get $level $pin] != $q && $pin eq $data} {
-                dict lappend edges $pin [list $t $q $f]
-                dict set level $pin $q
-                set t [expr {$t + $step}]
-            }
+        if {[jisync::drive edges level $data $q $t]} {
+            set t [expr {$t + $step}]
         }
         dict lappend edges $clock [list $t 0 $f]
         dict set level $clock 0
