@@ -10,7 +10,7 @@ RING    := $(STAGE) ring $(TCLSH) scripts/jisync.tcl 'jisync::ring_frequency rin
 export PDK_ROOT ?= /opt/pdk
 export FLOW_HOME ?= /opt/orfs/flow
 
-.PHONY: all setup library template cells measure views block ring check test signoff pending clean
+.PHONY: all setup library template cells measure views block ring check test signoff pending clean corners plot
 
 all: library
 
@@ -41,6 +41,18 @@ ring: block
 # A developer's step, never CI's: the committed views become those just built.
 views: library
 	scripts/commit_views.sh
+
+# A developer's step, never CI's: the tau plot in doc/, drawn by matplotlib in its own venv.
+plot:
+	[ -x build/venv-plot/bin/python ] || python3 -m venv build/venv-plot
+	build/venv-plot/bin/pip install --quiet matplotlib==3.11.2
+	build/venv-plot/bin/python scripts/tau_plot.py doc/tau_tt_025C_1v80.tsv doc/tau_tt_025C_1v80.png
+
+# tau of the registers and the kit flop at ss_n40C_1v60 into doc/, a
+# developer's step that CI cannot afford
+corners: cells
+	$(TCLSH) scripts/jisync.tcl 'jisync::corner_views'
+	cp build/views/doc/datasheet_corners.md doc/
 
 check: setup
 	$(STAGE) tests $(TCLSH) tests/all.tcl

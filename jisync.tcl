@@ -3,7 +3,7 @@ namespace eval jisync {
     variable root [file dirname [file normalize [info script]]]
 }
 
-foreach part {files rules corners cell register netlist paint lef verilog liberty datasheet views ring latency measure template block} {
+foreach part {files rules corners cell register netlist paint lef verilog liberty datasheet views ring latency measure tau template block} {
     source [file join $::jisync::root tcl $part.tcl]
 }
 foreach part [lsort [glob -nocomplain [file join $::jisync::root tcl cells *.tcl]]] {

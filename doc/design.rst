@@ -829,6 +829,202 @@ flop draws in its reset state at tt_025C_1v80. The mean of the states is
 with m high draw 6.8 nW against 0.16 to 0.20 nW for the kit's flop. The
 tuning limits will have to weigh this.
 
+Resolution
+~~~~~~~~~~
+
+``tcl/tau.tcl`` measures how fast each latch of a register leaves its
+balance point. Every register gets three more families at every corner:
+``tau_ss`` first, then ``tau_master`` and ``tau_slave`` side by side, each
+one ngspice process with one thread. A cell names the two loop nodes of
+each latch in its definition (``loops``), and dfrtp_1 names the kit
+flop's as well (``kit_loops``: a_543_47 and a_761_289 in the master,
+a_1108_47 and a_1283_21 in the slave, as its extraction calls them). For
+sync2rtp_1 the first stage is measured, at m_1, mb_1, s_1 and sb_1.
+
+The master's bench keeps RESET_B high and D low, raises CLK at 1.2 ns with
+a 20 ps ramp and holds it high, and raises D c ns before CLK. The slave's
+bench raises D at 0.3 ns, so that the master holds it firmly at the clock
+edge, and drops CLK 40 ps plus c ns after it rose, so that c is the
+clock's high width against the arrival of the master's output at the
+slave. A run's verdict is the sign of the difference of the loop nodes at
+the end of its hold phase, and its time is when that difference last
+reaches half the supply, counted from the edge that starts the hold phase
+(CLK rising for the master, falling for the slave). The two ends of a
+1 ns window run first and must resolve opposite ways, and 26 bisection
+steps then halve the window to 1.5e-5 ps. The balance is known less well
+than that, as the tails show: at tt_025C_1v80 the sides of the kit
+flop's master part at about 2e-4 ps, some 6e-5 ps off, and at
+ss_n40C_1v60 both sides of dfrtp_1's master resolved alike at 5.6e-4 ps.
+The tail follows at quarter-decade offsets from 3.16 ps to 1e-4 ps on
+each side of the balance, so a latch takes 66 runs. At the cold corner
+it takes eighth decades over the same span, 102 runs, because there the
+knee reaches down to about 0.05 ps and the floor up to about 5e-4 ps. A
+run whose last time point falls short of its end, as when ngspice gives
+up on a step and goes on to the next command, fails the results.
+
+ngspice turns a vector into text with six figures, so a data edge handed
+to ``alterparam`` as one number near 0.05 ns was rounded to 5e-8 ns, which
+is 0.05 ps, and a first bisection stopped moving after some 20 steps. The
+offset therefore goes to the deck as two parameters, a part on a 1e-5 ns
+grid and the rest in units of 1e-5 ns, which carry it to 1e-11 ns
+(``tests/tau.test``, tau-offset-split).
+
+Every tau run takes reltol 1e-6, Gear integration and a largest step of
+0.5 ps. A first tail of the kit flop's master at tt_025C_1v80, with 0.5 ps
+near the edges and 2 ps in the hold phase, scattered its quarter-decade
+steps between 43 and 49 ps. With 0.5 ps throughout, the slope of each step
+stayed between 79.0 and 79.7 ps from 0.18 ps down to 1e-4 ps. The hold
+phase lasts 18 times the latch's tau_ss, because a point at 1e-4 ps
+resolves about 15 tau_ss after its edge (t0 is 4 to 6 tau, and ln(1e-4)
+adds 9.2 tau), while a bisection run needs only the sign. Where 0.5 ps is
+less than tau_ss / 800, as at the cold corner, the step in the hold phase
+is tau_ss / 800, and a source with a corner every 0.5 ps keeps the short
+step near the clock and data edges.
+
+The fit takes the mean of the two sides at each offset, which cancels an
+error in the balance point to first order, and fits t0 - tau ln(offset)
+by least squares over a window chosen from the data:
+
+* The floor is the largest offset at which the two sides resolve the
+  same way, a run never resolves, the mean grows by less than half the
+  median slope of the points above it, or the split between the sides,
+  steady over three steps, moves by more than a tenth of that slope. The
+  split moves when the balance's error shows, since the early side then
+  sees an offset larger and the late side one smaller than intended.
+  Points closer than ten times the floor's offset are left out.
+* The knee is where the two sides part at large offsets and the slope
+  bends. The window is the longest run of the remaining points whose
+  half-decade slopes (the mean's growth over two quarter-decade steps)
+  all lie within 5% of their own median, the deeper of two runs as long.
+  Single steps scatter more than that at ss_n40C_1v60, by 2446 to 2709 ps
+  on dfrtp_1's master, alike with 3.3 ps and 1 ps steps and with vntol
+  1e-9, and the half-decade slopes smooth the scatter while a bend of the
+  knee still shows.
+* The fit needs six points in the window, and it fails with a message
+  when it has fewer. A tail whose early side resolved as the late one
+  fails as swapped.
+
+We chose the window this way rather than the plan's 3 ps to 0.01 ps
+because the measured tails differ. On the kit flop's master at
+tt_025C_1v80 the slope was 86 ps at 1 ps and 79.5 ps below 0.2 ps, the
+sides parted by 10 to 39 ps above 1 ps against 48 ps deep in the tail,
+and the floor came at about 1e-4 ps, so its window ran from 0.56 ps to
+0.001 ps. The slave latches' tails stayed straight from 3.16 ps to 1e-4
+ps, and a fixed window would have thrown most of those points away.
+
+The small-signal estimate holds each latch with its clock (CLK high for
+the master, low for the slave, D and RESET_B high) in three copies of
+the cell in one deck, each with the benches' load on its output. In the
+first, a source sweeps one loop node in 500 steps and then a hundred
+times finer over two of them, and the balance is where the node's
+current rises through zero (the unstable one of the three equilibria).
+The 500 steps alone left the balance 44 uV off, which moved the loop
+estimate by 2%. In the second, both nodes are
+held at the balance, and two AC runs give their admittance matrix. G is
+its real part at 1 MHz, which is the loop devices' transconductances and
+output conductances, and C its imaginary part over omega at the loop's
+own rate, found in four rounds from 1 GHz. tau_ss is then the inverse of
+the positive root of det(G + sC) = 0, and ``jisync::tau_figures`` solves
+it again from the printed G and C and fails when the two differ by 0.1%.
+C taken at 1 MHz holds the Miller charge of the stages that follow the
+loop nodes at their full gain (the kit's slave is transparent during the
+master's hold phase, and sits at its own balance), and gave 118 ps for
+the kit's master at tt_025C_1v80 against 80 ps from the fit. At the
+loop's own rate the same matrix gave 82 ps. In the third copy both nodes
+are held through switches that open at 1 ps, with the first node a
+millivolt off the balance, and the time the imbalance takes to grow from
+10 to 100 mV over ln 10 is the loop estimate, a second simulation of tau.
+``tests/tau.test`` requires dfrtp_1's fitted tau_m and tau_s each to lie
+within 10% of the latch's loop estimate at both CI corners.
+
+``jisync::measure`` writes a key beside each cell's tau results: the
+SHA-256 of the subckt's text in the extracted netlist, the corner,
+``tcl/tau.tcl``, ``tcl/measure.tcl`` and ``tcl/corners.tcl``, and the text
+of the cell's tau decks less the netlist's path, which holds its loop
+nodes and the models. signoff's
+benches meta_dfrtp and meta_sync2 (``jisync::spec_bench``) compute the
+same key from the netlist that signoff hands them, and reuse the results
+when the keys agree, so each tau is simulated once a CI run. Otherwise
+they measure afresh in their own folder, with signoff's header for the
+models. The kit flop is judged the same way, from its netlist in
+build/extracted. energy_vs_kit reads the energy per clock with D toggling
+from the power family, under the same key.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - corner
+     - tau_m (ps)
+     - tau_s (ps)
+     - tau_eff (ps)
+     - tau_ss (ps)
+     - loop estimate (ps)
+     - tau_eff over kit
+   * - jisync__dfrtp_1
+     - tt_025C_1v80
+     - 60.7
+     - 75.1
+     - 67.1
+     - 62.9
+     - 62.3
+     - 0.81
+   * - jisync__sync2rtp_1
+     - tt_025C_1v80
+     - 60.6
+     - 77.1
+     - 67.9
+     - 62.8
+     - 62.2
+     - 0.82
+   * - sky130_fd_sc_hd__dfrtp_1
+     - tt_025C_1v80
+     - 79.5
+     - 86.9
+     - 83.1
+     - 82.4
+     - 80.5
+     - 1
+   * - jisync__dfrtp_1
+     - ss_125C_1v60
+     - 161
+     - 162
+     - 162
+     - 170
+     - 165
+     - 0.90
+   * - jisync__sync2rtp_1
+     - ss_125C_1v60
+     - 162
+     - 166
+     - 164
+     - 170
+     - 165
+     - 0.91
+   * - sky130_fd_sc_hd__dfrtp_1
+     - ss_125C_1v60
+     - 154
+     - 215
+     - 179
+     - 155
+     - 158
+     - 1
+
+FIGURES_RUN
+
+Our master resolves a quarter faster than the kit's at tt_025C_1v80 but
+4% slower at ss_125C_1v60, where its hvt feedback gate sets the loop's
+gain. Our slave is faster at both, most of all at ss_125C_1v60, where the
+kit's slave NAND and keeper are hvt and ours has an svt pair, so tau_eff
+stays under the kit flop's at both corners.
+
+For sync2rtp_1, ``jisync::wrong_q_check`` runs the master's bench with
+the clock falling and rising once more, at data edges 3 ps before and
+after the balance that the bisection found. Q one period later holds D's
+new level for the early edge and the old one for the late edge, so the
+first stage's missed capture reaches Q, which completes the first-stage
+constraint test. ``tests/tau.test`` runs it at both CI corners.
+
 Parts not built yet
 -------------------
 
@@ -878,38 +1074,31 @@ out by 10% or less, and 30% inside it, toward the violating side, by more
 than 10%. A wrong Q is not asked for there, because Q is still right well
 inside a small constraint (the kit flop's Q is right 10.6 ps before CLK
 against a 15.1 ps setup). Q must be wrong a period later for a data edge
-a few ps past the balance point that the tau bench's bisection finds, and
-that case comes with the tau benches.
+a few ps past the balance point that the tau bench's bisection finds,
+which the section on resolution above describes.
 
-Tau of the slave latch
+The slave in the score
 ~~~~~~~~~~~~~~~~~~~~~~
 
 A flop's master resolves while CLK is high, and if it is still undecided
 at the falling edge the slave resolves while CLK is low, so the failure
-exponent is (T/2)(1/tau_m + 1/tau_s). The slave's tau cannot come from
-moving D, which the master holds still while CLK is high. Its bench lets
-D settle early and bisects the falling CLK edge (the clock-high width)
-against the arrival of the master's output, places the tail at
-quarter-decade offsets of that edge, and times the slave's loop nodes. Its
-small-signal estimate holds the slave with CLK low. The kit flop's slave
-is measured by the same bench.
-
-The figure that the tuning score and the ``tau_vs_kit`` rows use is
-tau_eff = 2 / (1/tau_m + 1/tau_s) over the kit flop's tau_eff, because a
-score of the worse ratio cannot tell a fast master with a kit-like slave
-from two kit-like latches. The datasheet lists tau_m and tau_s as well.
-The ``tau_ss_ratio`` rows compare the master's fit with the master's
-small-signal estimate. The slave pair is drawn in svt like the master
-pair, and its widths join the vector in a second search started from the
-master's result, so that the first search keeps to its budget of 40
-evaluations.
+exponent is (T/2)(1/tau_m + 1/tau_s). The figure that the tuning score and
+the ``tau_vs_kit`` rows use is tau_eff = 2 / (1/tau_m + 1/tau_s) over the
+kit flop's tau_eff, because a score of the worse ratio cannot tell a fast
+master with a kit-like slave from two kit-like latches. The slave pair is
+drawn in svt like the master pair, and its widths join the vector in a
+round of their own after each master round, so that the search's budget
+reaches both latches.
 
 The cold, slow corner
 ~~~~~~~~~~~~~~~~~~~~~
 
 ss_n40C_1v60 joins the tau measurement, the tuning corners and the
 datasheet, with the same ratio limits against the kit flop. The locked
-corners stay as they are. ``study/corner_tau/run.sh`` times a cross-coupled
+corners stay as they are. Its tau is built: ``jisync::measure CELL
+-corners ss_n40C_1v60`` runs the tau families alone there, and ``make
+corners`` measures both registers and the kit flop and writes
+doc/datasheet_corners.md. Tuning at that corner comes with ``jisync::tune``. ``study/corner_tau/run.sh`` times a cross-coupled
 pair of the kit's inv_1 with 2 fF on each node: tau is 1188 ps at ss,
 -40 C, 1.60 V against 68 ps at ss, 125 C, 1.60 V and 38 ps at the typical
 corner, because both devices sit in weak inversion at the balance point
@@ -924,8 +1113,9 @@ ss_n40C_1v60. The tau bench sets its hold phase and stop time at each
 corner from that corner's tau_ss (at least t0 plus 12 tau_ss), since the
 cold tail resolves 20 to 30 times later than the typical one, and the
 budget counts that simulated time. Its figures go into
-doc/datasheet_corners.md through ``make corners``, which fails when they
-break a limit.
+doc/datasheet_corners.md through ``make corners``, which fails after
+writing the page when a register's tau_eff over the kit flop's passes the
+limit of its binding ``tau_vs_kit`` row.
 
 Freshness of the other corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -948,7 +1138,9 @@ against the extracted netlist, so the two-clock latency is judged there.
 Its arcs check re-simulates the delay and slew tables, the constraints of
 dfrtp_1, pin capacitance, leakage and energy of every cell with an input,
 and notes sync2rtp_1's constraints as not simulated, which our first-stage
-test covers. The spec rows wait for the tau benches, and each stands in
-signoff/pending with its reason. The faults' build is ``make cells``,
+test covers. Its spec check runs the benches meta_dfrtp and meta_sync2 at
+both corners, which judge the rows of tau_eff over the kit flop's and of
+tau_ss over the fit, and print the stretch rows. The rows of sync3rtp_1
+and dfrtp_mh_1 wait for those cells and stand in signoff/pending. The faults' build is ``make cells``,
 which draws the cells and their schematics, because the layout faults are
 caught by LVS and need no characterisation.

@@ -8,7 +8,8 @@ that would mislead the library's user. The third read the rules that we
 wrote from the second, and the row as drawn, as changes to the
 architecture, and had no part in either. The fourth read the platform,
 the first routed block and its ring bench. The fifth read the two flops,
-their views and their tests. The sixth read the characteriser. A finding whose part is not
+their views and their tests. The sixth read the characteriser, and the
+seventh the tau benches. A finding whose part is not
 built yet names the part that will carry its test, and stands in
 signoff/pending.
 
@@ -389,3 +390,78 @@ tables' slews. The kit Liberty's CLK to Q fall energy (4.5 fJ) is far
 below what our bench measured on the kit's flop before the fix in case 2
 (38.7 fJ), which that fix brings closer; the rest of the gap was not
 looked into.
+
+Seventh review
+--------------
+
+One reviewer with no part in the tau benches read tcl/tau.tcl, its tests
+and the design notes' section on resolution against the plan, worked
+synthetic tails in tclsh, and ran copies of the decks in ngspice one at a
+time. The fit's window rule changed while the review ran, and a fault it
+showed against the earlier rule (a synthetic cold tail left one usable
+point) did not hold against the later one.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 1
+     - dfrtp_1's master at ss_n40C_1v60 gave no fit: its knee reached down to about 0.05 ps, its sides resolved alike at 5.6e-4 ps, and the five quarter-decade points between the knee and ten times that floor were too few. A 1 ps step, and vntol 1e-10 with abstol 1e-16, gave the same verdict at 5.6e-4 ps, so the cause of the cold floor was not found.
+     - high
+     - Where the hold phase takes the long step (the cold corner), the tail is taken at eighth decades, so that the same span holds nine points, and the half-decade slope of the knee rule spans four of them. The cause of the floor is left open.
+     - ``make corners``; the cold page lists a latch with no fit and the reason, and ``make corners`` then fails.
+   * - 2
+     - The tau_ss sweep of 500 steps placed the balance 44 uV off in a and 0.54 mV off in b, half the loop estimate's millivolt, and moved the estimate from 62.3 to 60.9 ps on dfrtp_1's master at tt_025C_1v80.
+     - medium
+     - A second sweep a hundred times finer over two steps of the first places the balance.
+     - tests/tau.test (tau-loop-master-tt_025C_1v80 and the other three loop cases).
+   * - 3
+     - The copies of the small-signal deck left Q unloaded, where the slave's bench loads it with 2.16 fF. On the kit flop's slave at tt_025C_1v80, tau_ss fell from 90.8 to 84.3 ps and the loop estimate from 93.0 to 87.2 ps with the load, against 86.9 ps from the fit.
+     - medium
+     - Each copy carries the benches' load on its output.
+     - tests/tau.test (tau-loop-slave-tt_025C_1v80, tau-loop-slave-ss_125C_1v60).
+   * - 4
+     - Nothing checked tau_s: the loop test read the master alone, so a factor of 2 in the slave's bench, which the kit's slave shares, passed every test.
+     - medium
+     - The slave's fit is held to its own loop estimate, within 10%, at both CI corners.
+     - tests/tau.test (tau-loop-slave-*).
+   * - 5
+     - A run that ngspice abandoned with "Timestep too small" went on to the next command with exit status 0, and its verdict was read from the part it had run.
+     - medium
+     - Each run compares its last time point with its end. A tail run that stops short prints "short" for its time, which fails the results, and the bisection counts its short runs, which fail the figures.
+     - tests/tau.test (tau-short-run).
+   * - 6
+     - A loop estimate of 0 (both measures failed) or nan, and a balance of -1 (a failed sweep), reached the figures with no error.
+     - low
+     - ``tau_figures`` requires a and b inside the supply and tau_ss and the loop estimate finite and positive, and solves tau_ss again from G and C.
+     - tests/tau.test (tau-figures-loop-zero, tau-figures-loop-nan, tau-figures-balance-outside, tau-figures-tau-ss-mismatch).
+   * - 7
+     - The reuse key hashed the source of the benches but not the cells' loop nodes: swapping the kit flop's master nodes changed the deck and left the key.
+     - low
+     - The key of a register also hashes the text of its tau decks, less the netlist's path.
+     - tests/tau.test (tau-key-loops).
+   * - 8
+     - On the kit's slave at ss_125C_1v60 the floor showed as steeper slopes (217, 220, 225, 234 ps against 214) with no point alike and none under half the median, so the window ran to 3.16e-4 ps with an rms of 2.96 ps.
+     - low
+     - The floor also lies where the sides' split, steady over three steps, moves by more than a tenth of the median slope, which is where the balance's error shows.
+     - tests/tau.test (tau-fit-split-floor).
+   * - 9
+     - The loop tests read build/measure without its key, so they passed on results of older code.
+     - low
+     - The tests compare each result's key with the key of the code that runs them.
+     - tests/tau.test (``fresh_tau``).
+   * - 10
+     - The design notes held a placeholder for the run of their table, and gave the bisection's resolution as the balance's precision, which the floors of the tails do not bear out.
+     - low
+     - The run is named, and the notes give the floors that the tails show.
+     - Reading.
+
+The reviewer did not find the cause of the cold floor, and did not run
+sync2rtp_1 or the kit flop at the cold corner, a signoff run, the CPU
+budget, the plot's generator beyond its input checks, or the wrong-Q
+check at ss_125C_1v60.

@@ -10,5 +10,5 @@ cp build/views/lef/*.lef lef/
 cp build/views/lib/*.lib lib/
 cp build/views/verilog/*.v verilog/
 cp build/views/platform/jisync/* platform/jisync/
-cp build/views/doc/datasheet.md doc/
+cp build/views/doc/datasheet.md build/views/doc/tau_tt_025C_1v80.tsv doc/
 echo "committed views updated from build/views"

@@ -11,11 +11,12 @@ namespace eval jisync {
 #   function  Liberty function of each output
 #   widths    width name and device kind, in vector order
 #   kit       the kit cell nearest in function, for the datasheet
+#   loops     a register's loop nodes by latch, and kit_loops the kit cell's
 # and the procedures topology (devices from a vector) and draw (paints it).
 # A cell may add limits, which rejects a vector its drawing cannot hold.
 proc jisync::define {name body} {
     variable library
-    namespace eval ::jisync::cells::$name [list variable ports {} pins {} function {} widths {} sites 1 class core kit {} lvt_widths {} register {}]
+    namespace eval ::jisync::cells::$name [list variable ports {} pins {} function {} widths {} sites 1 class core kit {} lvt_widths {} register {} loops {} kit_loops {}]
     namespace eval ::jisync::cells::$name $body
     if {$name ni $library} {
         lappend library $name

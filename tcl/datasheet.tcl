@@ -39,7 +39,7 @@ proc jisync::datasheet_text {} {
         lappend lines [format "| %s | %d | %.3f | %s | %d | %.3f | %.2f |" $full $sites $area $other \
                            [expr {round($kw / 0.46)}] $kit_area [expr {$area / $kit_area}]]
     }
-    lappend lines "" {*}[jisync::datasheet_figures tt_025C_1v80] ""
+    lappend lines "" {*}[jisync::datasheet_figures tt_025C_1v80] "" {*}[jisync::tau_datasheet_section {tt_025C_1v80 ss_125C_1v60}]
     return [join $lines \n]
 }
 

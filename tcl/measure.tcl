@@ -1220,9 +1220,16 @@ proc jisync::measure_jobs {cell corners} {
     }
     set jobs {}
     foreach corner $corners {
-        jisync::corner $corner
+        set families [jisync::cell_families $subject]
+        # a corner of tau alone, such as the cold one
+        if {[dict exists [jisync::corner $corner] families]} {
+            set families {}
+        }
         set dir [jisync::measure_dir $cell $corner]
-        foreach family [jisync::cell_families $subject] {
+        if {[dict get $subject kind] eq "register"} {
+            lappend jobs [jisync::tau_ss_job $subject $corner $netlist]
+        }
+        foreach family $families {
             set deck [jisync::family_deck $subject $corner $netlist $family]
             file delete -force [file join $dir $family.txt] [file join $dir leakage.txt]
             set job [dict create name $cell/$corner/$family folder [file join $dir run $family] \
@@ -1326,7 +1333,7 @@ proc jisync::measured {cell corner family} {
             error "jisync: $path: line $number is garbled"
         }
         dict for {field value} $point {
-            if {$field ni {kind direction} && ![string is double -strict $value]} {
+            if {$field ni {kind direction latch} && ![string is double -strict $value]} {
                 error "jisync: $path: line $number has $field '$value', not a number"
             }
         }
@@ -1398,11 +1405,21 @@ proc jisync::measure {args} {
                                deck [dict get $deck deck] points 1 fields [dict get $deck fields] result $result]
         }
     }
-    jisync::run_families $after $workers
+    set latches [jisync::tau_latch_jobs $jobs]
+    jisync::run_families [concat $after $latches] $workers
     lappend costs {*}$::jisync::family_costs
     jisync::merge_results $after
+    jisync::keep_results $latches
+    jisync::tau_keep_keys $jobs
     jisync::write_costs $costs
-    set jobs [concat $jobs $after]
+    foreach cell $cells {
+        set subject [jisync::measure_subject $cell]
+        foreach corner $corners {
+            jisync::write_file [file join [jisync::measure_dir $cell $corner] netlist.key] \
+                "[jisync::tau_key [jisync::measure_netlist $cell] [dict get $subject subckt] $corner $subject]\n"
+        }
+    }
+    set jobs [concat $jobs $after $latches]
     puts [format "measure: %d families of %s at %s in %.1f s" [llength $jobs] [join $cells {, }] [join $corners {, }] \
               [expr {([jisync::now_ms] - $started) / 1000.0}]]
     return [lmap job $jobs {dict get $job result}]

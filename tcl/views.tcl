@@ -23,7 +23,8 @@ proc jisync::views {args} {
     foreach corner {tt_025C_1v80 ss_125C_1v60} {
         lappend texts [list lib jisync__$corner.lib] [jisync::liberty_text $corner]
     }
-    lappend texts [list doc datasheet.md] [jisync::datasheet_text]
+    lappend texts [list doc datasheet.md] [jisync::datasheet_text] \
+        [list doc tau_tt_025C_1v80.tsv] [jisync::tau_points_text tt_025C_1v80]
     set written {}
     foreach {path text} $texts {
         lappend written [jisync::write_file [jisync::build_dir views {*}$path] $text]

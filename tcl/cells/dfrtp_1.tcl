@@ -9,6 +9,10 @@ jisync::define dfrtp_1 {
     variable lvt_widths {mn}
     variable kit sky130_fd_sc_hd__dfrtp_1
     variable sites 22
+    variable loops {master {m mb} slave {s sb}}
+    # the kit flop's master pair is a_543_47 and a_761_289, its slave pair
+    # a_1108_47 and a_1283_21, as its extraction names them
+    variable kit_loops {master {a_543_47 a_761_289} slave {a_1108_47 a_1283_21}}
 }
 
 # Widths of the devices that the vector does not name

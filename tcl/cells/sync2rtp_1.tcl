@@ -3,9 +3,10 @@
 jisync::define sync2rtp_1 {
     variable register [dict replace $::jisync::cells::dfrtp_1::register stages 2]
     variable sites 40
+    variable loops {master {m_1 mb_1} slave {s_1 sb_1}}
 }
 apply {{} {
-    foreach key {ports pins function widths lvt_widths kit} {
+    foreach key {ports pins function widths lvt_widths kit kit_loops} {
         set ::jisync::cells::sync2rtp_1::$key [set ::jisync::cells::dfrtp_1::$key]
     }
 }}

@@ -2,7 +2,7 @@
 
 jisync is a SKY130 standard-cell library around synchroniser flip-flops, drawn on a 12-track row of our own (jisync12t, 0.46 by 4.08 um). It is a Tcl package that runs inside Magic: every cell is a Tcl procedure that paints its layout from a width vector, and the same package writes the cell's schematic, LEF, Verilog and Liberty. The library serves the timing owner of a test chip that counts free-running ring oscillators against a slow clock.
 
-The central cells are drawn and signed off in layout: the flip-flop dfrtp_1 and the two-stage synchroniser sync2rtp_1, with inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. They are placed and routed in the test block ringcount, a ring of 31 inv_1 that clocks the divider's first flop, through OpenROAD-flow-scripts on our own platform, and the routed ring is simulated in ngspice. Every cell with an input is characterised in ngspice on its extracted netlist, and the kit cell nearest in function is measured by the same benches for the datasheet. The tau benches come next. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
+The central cells are drawn and signed off in layout: the flip-flop dfrtp_1 and the two-stage synchroniser sync2rtp_1, with inv_1, buf_2, tapvpwrvgnd_1, fill_1 and conb_1. They are placed and routed in the test block ringcount, a ring of 31 inv_1 that clocks the divider's first flop, through OpenROAD-flow-scripts on our own platform, and the routed ring is simulated in ngspice. Every cell with an input is characterised in ngspice on its extracted netlist, and the kit cell nearest in function is measured by the same benches for the datasheet. Each flop's master and slave latch is measured for tau, the time constant in which it resolves from its balance point, beside the kit's sky130_fd_sc_hd__dfrtp_1 on the same benches, and signoff judges the specification's tau rows from those figures. Everything not built or not met yet is listed in [signoff/pending](signoff/pending).
 
 ## Building and testing
 
@@ -32,7 +32,7 @@ Start Magic in the project's root, where `.magicrc` loads the kit's sky130A tech
 
 `jisync::block ringcount` runs Yosys, OpenROAD place and route and the GDS merge through ORFS, with a fixed seed, and leaves the routed database, GDS, netlist and parasitics in build/block/ringcount/. It checks first that the block's RTL and every cell's LEF, Liberty and GDS are there, and stops with a message and no GDS when one is missing or empty.
 
-`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs; `make library` measures them all with `jisync::measure_library`.
+`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. For a flop it adds the tau families: the small-signal estimate and loop estimate of both latches, then each latch's bisection to its balance point and the tail of resolution time that its tau is fitted to (tcl/tau.tcl, and doc/design.rst, section Resolution). `jisync::measure dfrtp_1 -corners {ss_n40C_1v60}` runs the tau families alone at the cold slow corner, where a latch takes several ns to resolve, and `make corners` runs them for both flops and the kit flop and writes doc/datasheet_corners.md. That is a developer's step, which CI does not run. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs; `make library` measures them all with `jisync::measure_library`.
 
 `jisync::draw` checks the width vector before it paints anything. A vector names the widths it changes, and the cell's committed vector in widths/ gives the rest, so `jisync::draw inv_1 -w {mp 1.2}` keeps the committed mn and prints a line that says so. A vector with an unknown width, a width given twice or that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. With lvt 1, every width that a cell lists in its lvt_widths must also reach the least width of nfet_01v8_lvt. `jisync::views` and the template's files also run in plain tclsh.
 
@@ -61,12 +61,13 @@ On 2 cores, CI keeps about 1.85 cores busy (the 2-core run of bfc7e6a used 32.5 
 
 | folder | contents |
 |---|---|
-| jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, the characteriser (tcl/measure.tcl), one file a view, template, and one procedure per cell in tcl/cells/ |
+| jisync.tcl, tcl/ | the package: row rules (tcl/rules.tcl), drawing primitives, schematics, the characteriser (tcl/measure.tcl) and its tau benches (tcl/tau.tcl), one file a view, template, and one procedure per cell in tcl/cells/ |
+| scripts/ | the batch entries of the package, the stage timer, the copy of built views, and scripts/tau_plot.py, which `make plot` (a developer's step) runs in a venv of its own with matplotlib from PyPI to draw doc/tau_tt_025C_1v80.png from the committed points |
 | widths/ | each cell's committed width vector |
 | cells/, lef/, lib/, verilog/ | committed schematics, LEF, Liberty and Verilog models, written by the generators |
 | platform/jisync/ | the ORFS platform of the row: config.mk, SITE, tracks, power grid, taps, dont_touch and RC settings; point PLATFORM_DIR at it after `make library` |
 | blocks/ | the test block ringcount: RTL, SDC and ORFS configuration |
-| signoff/ | signoff's configuration, the locked specification limits, and the pending list |
+| signoff/ | signoff's configuration, the locked specification limits, and the pending list; the benches meta_dfrtp and meta_sync2 are `jisync::spec_bench` |
 | tests/ | the tcltest suite (`tests/all.tcl`), its own inputs in tests/cases/, files taken from runs of the flow in tests/fixtures/, and in tests/faults/ the deliberate test bugs that signoff's faults check applies to a copy of the project |
 | study/ | short studies behind design decisions |
-| doc/ | the design notes, the design review table and the datasheet |
+| doc/ | the design notes, the design review table, the datasheet with its page of the cold corner, and the master tails at tt_025C_1v80 as points (doc/tau_tt_025C_1v80.tsv) and as a plot |

@@ -99,3 +99,16 @@ The load is 9.52 fF.
 
 The load is 9.35 fF.
 
+
+## Resolution
+
+tau_m and tau_s are the time constants of the master and slave latch, each fitted to the tail of resolution time against data offset from the balance point (for the slave, against the clock's high width), and tau_eff = 2 / (1/tau_m + 1/tau_s). tau_ss is the master's small-signal estimate from its balanced pair, and the loop estimate the growth of a millivolt's imbalance from the same balance in a transient. For sync2rtp_1 the first stage is measured. All come from `jisync::measure` on the netlists of `signoff extract` in the `make library` run that `make views` copied here, and doc/tau_tt_025C_1v80.png plots the master tails at tt_025C_1v80.
+
+| cell | corner | tau_m (ps) | tau_s (ps) | tau_eff (ps) | tau_ss (ps) | loop estimate (ps) | master fit window (ps) | fit rms (ps) | tau_eff over kit |
+|---|---|---|---|---|---|---|---|---|---|
+| jisync__dfrtp_1 | tt_025C_1v80 | 60.6 | 75.1 | 67.1 | 62.9 | 62.3 | 1 to 0.0001 | 0.722 | 0.81 |
+| jisync__sync2rtp_1 | tt_025C_1v80 | 60.6 | 77.1 | 67.9 | 62.8 | 62.3 | 1 to 0.0001 | 0.550 | 0.82 |
+| sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 79.7 | 86.9 | 83.1 | 82.4 | 80.7 | 0.562341 to 0.00562341 | 0.761 | 1.00 |
+| jisync__dfrtp_1 | ss_125C_1v60 | 161 | 162 | 162 | 170 | 166 | 0.562341 to 0.0001 | 0.864 | 0.90 |
+| jisync__sync2rtp_1 | ss_125C_1v60 | 161 | 166 | 163 | 170 | 166 | 1 to 0.0001 | 2.00 | 0.91 |
+| sky130_fd_sc_hd__dfrtp_1 | ss_125C_1v60 | 154 | 214 | 179 | 155 | 159 | 1 to 0.0001 | 1.46 | 1.00 |
