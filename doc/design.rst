@@ -893,23 +893,25 @@ by least squares over a window chosen from the data:
   sees an offset larger and the late side one smaller than intended.
   Points closer than ten times the floor's offset are left out.
 * The knee is where the two sides part at large offsets and the slope
-  bends. The window is the longest run of the remaining points whose
-  half-decade slopes (the mean's growth over two quarter-decade steps)
-  all lie within 5% of their own median, the deeper of two runs as long.
+  bends. The window is the longest run of the remaining points, down to
+  the deepest of them, whose half-decade slopes (the mean's growth over
+  half a decade) all lie within 5% of their own median.
   Single steps scatter more than that at ss_n40C_1v60, by 2446 to 2709 ps
   on dfrtp_1's master, alike with 3.3 ps and 1 ps steps and with vntol
   1e-9, and the half-decade slopes smooth the scatter while a bend of the
   knee still shows.
-* The fit needs six points in the window, and it fails with a message
-  when it has fewer. A tail whose early side resolved as the late one
+* The fit needs six points in the window over at least a decade of
+  offset, and it fails with a message when it has fewer. A tail that
+  still bends at its deep end therefore gives no fit, rather than a tau
+  taken in the knee. A tail whose early side resolved as the late one
   fails as swapped.
 
 We chose the window this way rather than the plan's 3 ps to 0.01 ps
 because the measured tails differ. On the kit flop's master at
 tt_025C_1v80 the slope was 86 ps at 1 ps and 79.5 ps below 0.2 ps, the
 sides parted by 10 to 39 ps above 1 ps against 48 ps deep in the tail,
-and the floor came at about 1e-4 ps, so its window ran from 0.56 ps to
-0.001 ps. The slave latches' tails stayed straight from 3.16 ps to 1e-4
+and the split of its sides began to move below about 1e-3 ps, so its
+window ran from 0.56 ps to 0.0056 ps. The slave latches' tails stayed straight from 3.16 ps to 1e-4
 ps, and a fixed window would have thrown most of those points away.
 
 The small-signal estimate holds each latch with its clock (CLK high for
@@ -959,11 +961,11 @@ from the power family, under the same key.
      - tau_s (ps)
      - tau_eff (ps)
      - tau_ss (ps)
-     - loop estimate (ps)
+     - master's loop estimate (ps)
      - tau_eff over kit
    * - jisync__dfrtp_1
      - tt_025C_1v80
-     - 60.7
+     - 60.6
      - 75.1
      - 67.1
      - 62.9
@@ -975,15 +977,15 @@ from the power family, under the same key.
      - 77.1
      - 67.9
      - 62.8
-     - 62.2
+     - 62.3
      - 0.82
    * - sky130_fd_sc_hd__dfrtp_1
      - tt_025C_1v80
-     - 79.5
+     - 79.7
      - 86.9
      - 83.1
      - 82.4
-     - 80.5
+     - 80.7
      - 1
    * - jisync__dfrtp_1
      - ss_125C_1v60
@@ -991,26 +993,28 @@ from the power family, under the same key.
      - 162
      - 162
      - 170
-     - 165
+     - 166
      - 0.90
    * - jisync__sync2rtp_1
      - ss_125C_1v60
-     - 162
+     - 161
      - 166
-     - 164
+     - 163
      - 170
-     - 165
+     - 166
      - 0.91
    * - sky130_fd_sc_hd__dfrtp_1
      - ss_125C_1v60
      - 154
-     - 215
+     - 214
      - 179
      - 155
-     - 158
+     - 159
      - 1
 
-FIGURES_RUN
+These figures come from the ``make library`` run whose views commit
+aa68e0d holds, where the tau families took 960 runs and 2022 CPU seconds
+of the measure stage's 4984 on 8 cores.
 
 Our master resolves a quarter faster than the kit's at tt_025C_1v80 but
 4% slower at ss_125C_1v60, where its hvt feedback gate sets the loop's

@@ -362,10 +362,12 @@ proc jisync::step_comb {near step} {
 # resolve alike, or a time is missing, or the mean time grows by less than
 # half the median slope of the points above it, or the split between the
 # sides, steady over three steps, moves by more than a tenth of that
-# slope, and points closer than ten times its offset are dropped. The window is then the longest run of
-# kept points whose half-decade slopes (the mean's growth over two steps)
-# all lie within 5% of their median, and the fit needs six points in it. Returns tau, t0 (ps at 1 ps),
-# the window's offsets, its rms residual and its points.
+# slope, and points closer than ten times its offset are dropped. The
+# window is then the longest run of kept points, down to the deepest,
+# whose half-decade slopes (the mean's growth over half a decade) all lie
+# within 5% of their median, and the fit needs six points in it over at
+# least a decade, so a tail still bending at its deep end gives no fit. Returns tau, t0 (ps at
+# 1 ps), the window's offsets, its rms residual and its points.
 proc jisync::tau_fit {points} {
     set sides [dict create]
     foreach point $points {
@@ -444,8 +446,8 @@ proc jisync::tau_fit {points} {
         lappend kept $row
     }
 
-    # the knee: the longest run of kept points whose half-decade slopes all
-    # lie within 5% of their own median, the deeper of two as long
+    # the knee: the longest run of kept points down to the deepest whose
+    # half-decade slopes all lie within 5% of their own median
     set window {}
     set n [llength $kept]
     set span 2
@@ -456,27 +458,27 @@ proc jisync::tau_fit {points} {
     for {set k $span} {$k < $n} {incr k} {
         lappend slopes [jisync::tail_slope [lindex $kept [expr {$k - $span}]] [lindex $kept $k]]
     }
-    for {set first 0} {$first < $n} {incr first} {
-        for {set last [expr {$n - 1}]} {$last - $first + 1 >= max($span + 1, [llength $window])} {incr last -1} {
-            set inside [lrange $slopes $first [expr {$last - $span}]]
-            set median [jisync::median $inside]
-            set near 1
-            foreach slope $inside {
-                if {abs($slope - $median) > $::jisync::tau_slope_spread * abs($median)} {
-                    set near 0
-                    break
-                }
-            }
-            if {$near} {
-                if {$last - $first + 1 >= [llength $window]} {
-                    set window [lrange $kept $first $last]
-                }
+    for {set first 0} {$first <= $n - $span - 1} {incr first} {
+        set inside [lrange $slopes $first end]
+        set median [jisync::median $inside]
+        set near 1
+        foreach slope $inside {
+            if {abs($slope - $median) > $::jisync::tau_slope_spread * abs($median)} {
+                set near 0
                 break
             }
+        }
+        if {$near} {
+            set window [lrange $kept $first end]
+            break
         }
     }
     if {[llength $window] < $::jisync::tau_least_points} {
         error "jisync: the tail holds [llength $window] usable points, and the fit needs $::jisync::tau_least_points"
+    }
+    set decades [expr {log10([dict get [lindex $window 0] offset] / [dict get [lindex $window end] offset])}]
+    if {$decades < 1.0 - 1e-9} {
+        error [format "jisync: the tail's window spans %.3g decades of offset, and the fit needs one" $decades]
     }
 
     # least squares of t against -ln(offset)

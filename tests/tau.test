@@ -305,10 +305,16 @@ test tau-floor-just-under "a step at 0.49 of the median slope is the floor, ten 
     lindex [dict get [jisync::tau_fit [collapse_tail 0.49]] window] 1
 } -result 0.00562341
 
-test tau-floor-just-over "a step at 0.51 of the median slope is no floor, and the knee rule ends the window above the change" -body {
-    set fit [jisync::tau_fit [collapse_tail 0.51]]
-    list [lindex [dict get $fit window] 1] [near [dict get $fit tau] 80.0 1e-6]
-} -result {0.001 1}
+test tau-floor-just-over "a step at 0.51 of the median slope is no floor, and a window down to the deepest point cannot cross the change" -body {
+    jisync::tau_fit [collapse_tail 0.51]
+} -returnCodes error -result "jisync: the tail holds 5 usable points, and the fit needs 6"
+
+test tau-fit-decade "six eighth-decade points over 0.625 decades fail, and eleven over 1.25 fit" -body {
+    set six {0.316228 0.237137 0.177828 0.133352 0.1 0.0749894}
+    set eleven {0.316228 0.237137 0.177828 0.133352 0.1 0.0749894 0.0562341 0.0421697 0.0316228 0.0237137 0.0177828}
+    list [catch {jisync::tau_fit [synthetic_tail 80.0 300.0 0.0 $six]} message] [string match "*needs one*" $message] \
+        [dict get [jisync::tau_fit [synthetic_tail 80.0 300.0 0.0 $eleven]] points]
+} -result {1 1 11}
 
 # At the cold corner the slope grows from a third of tau at 3 ps to tau
 # below 0.05 ps, which is no floor.

@@ -40,22 +40,25 @@ Every generator writes under build/. `make views`, which a developer runs and CI
 
 ## Budget
 
-CI must end within 60 minutes on a machine of 2 cores. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in the `make library` run whose views 32a93a2 commits (8 cores), where the measure stage took 5.3 minutes of wall time and 36.2 CPU minutes for all seven cells at both corners. Each family's seconds include the 4 to 5 s in which its process loads the models. The constraint searches run at reltol 1e-5 (doc/design.rst, Characterisation), which makes them about 1.7 times as long as at 1e-4.
+CI must end within 60 minutes on a machine of 2 cores. `.ci/run` prints each stage's wall and CPU minutes with the number of cores, and `jisync::measure` adds each family's ngspice runs and seconds (one thread each) to build/measure/costs.tsv. The table below is dfrtp_1 in the `make library` run whose views aa68e0d commits (8 cores, all busy), where the measure stage took 12.7 minutes of wall time and 83.3 CPU minutes for all seven cells at both corners, tau included. Each family's seconds include the 4 to 5 s in which its process loads the models. The constraint searches run at reltol 1e-5 and the tau runs at reltol 1e-6 with steps of at most 0.5 ps (doc/design.rst, Characterisation and Resolution).
 
 | family | runs, tt_025C_1v80 | s, tt_025C_1v80 | runs, ss_125C_1v60 | s, ss_125C_1v60 |
 |---|---|---|---|---|
-| tables (CLK to Q) | 25 | 13.5 | 25 | 13.6 |
-| reset_tables (RESET_B to Q, four side states a run) | 25 | 20.8 | 25 | 20.3 |
-| setup, both D edges, 3 by 3 | 170 | 73.9 | 182 | 76.1 |
-| hold, both D edges, 3 by 3 | 170 | 74.9 | 170 | 77.1 |
-| recovery and removal, 3 by 3 | 175 | 45.5 | 195 | 51.6 |
-| power (pin charge, input energy, energy per clock) | 5 | 12.2 | 5 | 12.3 |
-| leakage (states, then three operating points) | 4 | 23.8 | 4 | 23.8 |
-| all | 574 | 265 | 606 | 275 |
+| tables (CLK to Q) | 25 | 16.9 | 25 | 15.3 |
+| reset_tables (RESET_B to Q, four side states a run) | 25 | 28.6 | 25 | 28.0 |
+| setup, both D edges, 3 by 3 | 170 | 92.3 | 182 | 100.8 |
+| hold, both D edges, 3 by 3 | 170 | 101.9 | 170 | 102.7 |
+| recovery and removal, 3 by 3 | 175 | 64.3 | 195 | 71.1 |
+| power (pin charge, input energy, energy per clock) | 5 | 16.0 | 5 | 15.7 |
+| leakage (states, then three operating points) | 4 | 28.2 | 4 | 26.5 |
+| tau_ss and loop estimates, both latches | 28 | 19.8 | 28 | 20.4 |
+| tau of the master, bisection and tail | 66 | 93.5 | 66 | 149.5 |
+| tau of the slave, bisection and tail | 66 | 105.5 | 66 | 157.2 |
+| all | 734 | 567 | 766 | 687 |
 
-The same run gave sync2rtp_1 498 and 486 s, the kit's dfrtp_1 235 and 247 s, and each of inv_1, buf_2 and their kit cells 18 to 24 s a corner.
+The same run gave sync2rtp_1 1128 and 1303 s (414 and 600 s of them tau), the kit's dfrtp_1 516 and 571 s (204 and 258 s tau), and each of inv_1, buf_2 and their kit cells 23 to 31 s a corner. The tau families took 2022 of the stage's 4984 CPU seconds. The families that do not measure tau are the same work as in the run of 32a93a2, which took 36.2 CPU minutes in 5.3 minutes of wall time, against 49.4 here: with every core busy for twice as long, each run took about a third longer.
 
-On 2 cores, CI keeps about 1.85 cores busy (the 2-core run of bfc7e6a used 32.5 CPU minutes in 17.6 minutes of wall time), so 60 minutes hold about 111 CPU minutes. Projected from the seconds above, the full library at both corners (dfrtp_1, sync2rtp_1, sync3rtp_1 at about 710 s a corner, dfrtp_mh_1, the kit flop, and five logic cells with their kit cells, the two-input gates at 1.5 times inv_1) takes about 74 CPU minutes of characterisation, and the rest of CI about 7. That leaves about 30 CPU minutes for the tau benches, short of the plan's 40 (88 runs at 1.7 s for eight flop equivalents at two corners). So the full library fits without tau, and with tau it does not yet. The cuts to make, by run count and never by skipping a cell: the synchronisers' constraint searches run on a netlist of two or three stages and cost twice or three times a flop's, the three leakage operating points of a flop could share one process, and every family pays 4 to 5 s to load the models, 98 times a run now.
+On 2 cores, CI keeps about 1.85 cores busy (the 2-core run of bfc7e6a used 32.5 CPU minutes in 17.6 minutes of wall time), so 60 minutes hold about 111 CPU minutes. The stages as they stand took about 91 CPU minutes with 8 cores busy, which fits. The full library does not fit yet: sync3rtp_1 at about three times a flop and dfrtp_mh_1 at one, each with tau, and five logic cells with their kit cells add about 40 CPU minutes at this run's rates. The cuts to make, by run count and never by skipping a cell: the synchronisers' constraint and tau benches run on a netlist of two or three stages and cost twice or three times a flop's, the three leakage operating points of a flop could share one process, the tau tail's offsets below the floor that the bisection reaches (about 1e-4 ps) cost 4 of its 38 runs, and every family pays 4 to 5 s to load the models, 116 times a run now.
 
 ## Repository
 
