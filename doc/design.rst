@@ -1119,7 +1119,15 @@ cold tail resolves 20 to 30 times later than the typical one, and the
 budget counts that simulated time. Its figures go into
 doc/datasheet_corners.md through ``make corners``, which fails after
 writing the page when a register's tau_eff over the kit flop's passes the
-limit of its binding ``tau_vs_kit`` row.
+limit of its binding ``tau_vs_kit`` row, or cannot be found. It fails
+now: both latches of the kit flop and the slaves of ours give fits at
+ss_n40C_1v60 (the kit's tau_eff is 3785 ps, our slaves' tau 2320 and
+2348 ps), but the masters of dfrtp_1 and sync2rtp_1 do not. Their tails
+still bend where the split of the sides starts to move, near 0.07 ps, so
+the window spans 0.625 of a decade, and only tau_ss (2585 ps) and the
+loop estimate (2720 ps) stand for them. The run of ``make corners`` on
+commit aa68e0d took 1049 CPU seconds for dfrtp_1, 967 for the kit flop
+and 2041 for sync2rtp_1, with six processes on 8 cores.
 
 Freshness of the other corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -413,8 +413,8 @@ point) did not hold against the later one.
    * - 1
      - dfrtp_1's master at ss_n40C_1v60 gave no fit: its knee reached down to about 0.05 ps, its sides resolved alike at 5.6e-4 ps, and the five quarter-decade points between the knee and ten times that floor were too few. A 1 ps step, and vntol 1e-10 with abstol 1e-16, gave the same verdict at 5.6e-4 ps, so the cause of the cold floor was not found.
      - high
-     - Where the hold phase takes the long step (the cold corner), the tail is taken at eighth decades, so that the same span holds nine points, and the half-decade slope of the knee rule spans four of them. The cause of the floor is left open.
-     - ``make corners``; the cold page lists a latch with no fit and the reason, and ``make corners`` then fails.
+     - Where the hold phase takes the long step (the cold corner), the tail is taken at eighth decades, and the half-decade slope of the knee rule spans four of them. That did not give a fit: the sides' split starts to move near 7e-3 ps, so nothing below 0.07 ps is kept, where the slope still bends (1910 to 2081 ps a half decade). The window must now reach the deepest kept point and span a decade, so the master gives no fit rather than a tau from the knee. The cause of the floor is left open, and the row stays in signoff/pending.
+     - ``make corners``, whose page lists the latch with no fit and its reason and which then fails; tests/tau.test (tau-fit-decade).
    * - 2
      - The tau_ss sweep of 500 steps placed the balance 44 uV off in a and 0.54 mV off in b, half the loop estimate's millivolt, and moved the estimate from 62.3 to 60.9 ps on dfrtp_1's master at tt_025C_1v80.
      - medium
