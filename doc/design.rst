@@ -911,8 +911,9 @@ because the measured tails differ. On the kit flop's master at
 tt_025C_1v80 the slope was 86 ps at 1 ps and 79.5 ps below 0.2 ps, the
 sides parted by 10 to 39 ps above 1 ps against 48 ps deep in the tail,
 and the split of its sides began to move below about 1e-3 ps, so its
-window ran from 0.56 ps to 0.0056 ps. The slave latches' tails stayed straight from 3.16 ps to 1e-4
-ps, and a fixed window would have thrown most of those points away.
+window ran from 0.56 ps to 0.0056 ps. The slave latches' tails at the CI
+corners stayed straight from 3.16 ps down to 1e-3 ps or below, and a
+fixed window would have thrown most of those points away.
 
 The small-signal estimate holds each latch with its clock (CLK high for
 the master, low for the slave, D and RESET_B high) in three copies of
@@ -921,8 +922,7 @@ first, a source sweeps one loop node in 500 steps and then a hundred
 times finer over two of them, and the balance is where the node's
 current rises through zero (the unstable one of the three equilibria).
 The 500 steps alone left the balance 44 uV off, which moved the loop
-estimate by 2%. In the second, both nodes are
-held at the balance, and two AC runs give their admittance matrix. G is
+estimate by 2%. In the second, both nodes are held at the balance, and two AC runs give their admittance matrix. G is
 its real part at 1 MHz, which is the loop devices' transconductances and
 output conductances, and C its imaginary part over omega at the loop's
 own rate, found in four rounds from 1 GHz. tau_ss is then the inverse of
@@ -943,8 +943,7 @@ within 10% of the latch's loop estimate at both CI corners.
 SHA-256 of the subckt's text in the extracted netlist, the corner,
 ``tcl/tau.tcl``, ``tcl/measure.tcl`` and ``tcl/corners.tcl``, and the text
 of the cell's tau decks less the netlist's path, which holds its loop
-nodes and the models. signoff's
-benches meta_dfrtp and meta_sync2 (``jisync::spec_bench``) compute the
+nodes and the models. signoff's benches meta_dfrtp and meta_sync2 (``jisync::spec_bench``) compute the
 same key from the netlist that signoff hands them, and reuse the results
 when the keys agree, so each tau is simulated once a CI run. Otherwise
 they measure afresh in their own folder, with signoff's header for the

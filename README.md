@@ -32,7 +32,7 @@ Start Magic in the project's root, where `.magicrc` loads the kit's sky130A tech
 
 `jisync::block ringcount` runs Yosys, OpenROAD place and route and the GDS merge through ORFS, with a fixed seed, and leaves the routed database, GDS, netlist and parasitics in build/block/ringcount/. It checks first that the block's RTL and every cell's LEF, Liberty and GDS are there, and stops with a message and no GDS when one is missing or empty.
 
-`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. For a flop it adds the tau families: the small-signal estimate and loop estimate of both latches, then each latch's bisection to its balance point and the tail of resolution time that its tau is fitted to (tcl/tau.tcl, and doc/design.rst, section Resolution). `jisync::measure dfrtp_1 -corners {ss_n40C_1v60}` runs the tau families alone at the cold slow corner, where a latch takes several ns to resolve, and `make corners` runs them for both flops and the kit flop and writes doc/datasheet_corners.md. That is a developer's step, which CI does not run. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs; `make library` measures them all with `jisync::measure_library`.
+`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. For a flop it adds the tau families: the small-signal estimate and loop estimate of both latches, then each latch's bisection to its balance point and the tail of resolution time that its tau is fitted to (tcl/tau.tcl, and doc/design.rst, section Resolution). `jisync::measure dfrtp_1 -corners {ss_n40C_1v60}` runs the tau families alone at the cold slow corner, where a latch takes several ns to resolve, and `make corners` runs them for both flops and the kit flop and writes doc/datasheet_corners.md. That is a developer's step, which CI does not run. It fails for now after writing the page, because the master latches of dfrtp_1 and sync2rtp_1 give no fit at that corner, as signoff/pending says. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs; `make library` measures them all with `jisync::measure_library`.
 
 `jisync::draw` checks the width vector before it paints anything. A vector names the widths it changes, and the cell's committed vector in widths/ gives the rest, so `jisync::draw inv_1 -w {mp 1.2}` keeps the committed mn and prints a line that says so. A vector with an unknown width, a width given twice or that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. With lvt 1, every width that a cell lists in its lvt_widths must also reach the least width of nfet_01v8_lvt. `jisync::views` and the template's files also run in plain tclsh.
 
@@ -58,7 +58,7 @@ CI must end within 60 minutes on a machine of 2 cores. `.ci/run` prints each sta
 
 The same run gave sync2rtp_1 1128 and 1303 s (414 and 600 s of them tau), the kit's dfrtp_1 516 and 571 s (204 and 258 s tau), and each of inv_1, buf_2 and their kit cells 23 to 31 s a corner. The tau families took 2022 of the stage's 4984 CPU seconds. The families that do not measure tau are the same work as in the run of 32a93a2, which took 36.2 CPU minutes in 5.3 minutes of wall time, against 49.4 here: with every core busy for twice as long, each run took about a third longer.
 
-On 2 cores, CI keeps about 1.85 cores busy (the 2-core run of bfc7e6a used 32.5 CPU minutes in 17.6 minutes of wall time), so 60 minutes hold about 111 CPU minutes. The stages as they stand took about 91 CPU minutes with 8 cores busy, which fits. The full library does not fit yet: sync3rtp_1 at about three times a flop and dfrtp_mh_1 at one, each with tau, and five logic cells with their kit cells add about 40 CPU minutes at this run's rates. The cuts to make, by run count and never by skipping a cell: the synchronisers' constraint and tau benches run on a netlist of two or three stages and cost twice or three times a flop's, the three leakage operating points of a flop could share one process, the tau tail's offsets below the floor that the bisection reaches (about 1e-4 ps) cost 4 of its 38 runs, and every family pays 4 to 5 s to load the models, 116 times a run now.
+On 2 cores, CI keeps about 1.85 cores busy, so 60 minutes hold about 111 CPU minutes. `.ci/run` on a clean clone of d96835c took 47.3 minutes of wall time and 88.1 CPU minutes of stages under `taskset -c 0,1` (`nproc` gave 2), with the measure stage at 39.8 and 77.7, and 18.7 and 92.6 minutes on 8 cores for a6e95fa, so CI as it stands fits with 13 minutes to spare. The full library does not fit yet: sync3rtp_1 at about three times a flop and dfrtp_mh_1 at one, each with tau, and five logic cells with their kit cells add about 40 CPU minutes at this run's rates. The cuts to make, by run count and never by skipping a cell: the synchronisers' constraint and tau benches run on a netlist of two or three stages and cost twice or three times a flop's, the three leakage operating points of a flop could share one process, the tau tail's offsets below the floor that the bisection reaches (about 1e-4 ps) cost 4 of its 38 runs, and every family pays 4 to 5 s to load the models, 116 times a run now.
 
 ## Repository
 
