@@ -366,8 +366,9 @@ proc jisync::step_comb {near step} {
 # window is then the longest run of kept points, down to the deepest,
 # whose half-decade slopes (the mean's growth over half a decade) all lie
 # within 5% of their median, and the fit needs six points in it over at
-# least a decade, so a tail still bending at its deep end gives no fit. Returns tau, t0 (ps at
-# 1 ps), the window's offsets, its rms residual and its points.
+# least a decade, so a tail still bending at its deep end gives no fit.
+# Returns tau, t0 (ps at 1 ps), the window's offsets, its rms residual and
+# its points.
 proc jisync::tau_fit {points} {
     set sides [dict create]
     foreach point $points {
@@ -558,14 +559,20 @@ proc jisync::two_node_tau {g c} {
 
 # figures
 
-# tau_m, tau_s, tau_eff, tau_ss and the loop estimates of CELL at CORNER in
-# ps, from its tau families' results, with each latch's fit and balance
-proc jisync::tau_figures {cell corner} {
-    set figures [dict create]
+# the tau_ss results of CELL at CORNER by latch
+proc jisync::tau_ss_points {cell corner} {
     set ss [dict create]
     foreach point [jisync::measured $cell $corner tau_ss] {
         dict set ss [dict get $point latch] $point
     }
+    return $ss
+}
+
+# tau_m, tau_s, tau_eff, tau_ss and the loop estimates of CELL at CORNER in
+# ps, from its tau families' results, with each latch's fit and balance
+proc jisync::tau_figures {cell corner} {
+    set figures [dict create]
+    set ss [jisync::tau_ss_points $cell $corner]
     foreach latch {master slave} {
         if {![dict exists $ss $latch]} {
             error "jisync: the tau_ss results of $cell at $corner hold no $latch latch"
@@ -658,6 +665,11 @@ proc jisync::tau_key_path {cell corner} {
     return [file join [jisync::measure_dir $cell $corner] tau.key]
 }
 
+# whether the key file PATH holds KEY
+proc jisync::key_matches {path key} {
+    return [expr {[file readable $path] && [string trim [join [jisync::read_lines $path "a key"]]] eq $key}]
+}
+
 # the spec benches
 
 # signoff's [[bench]] command for NAME (dfrtp_1, sync2rtp_1) at the corner
@@ -704,7 +716,7 @@ proc jisync::spec_tau {cell netlist corner} {
     set subject [jisync::measure_subject $cell]
     set key [jisync::tau_key $netlist [dict get $subject subckt] $corner $subject]
     set path [jisync::tau_key_path $cell $corner]
-    if {[file readable $path] && [string trim [join [jisync::read_lines $path "the tau key"]]] eq $key} {
+    if {[jisync::key_matches $path $key]} {
         puts "$cell at $corner: tau from build/measure, whose key matches"
         return [jisync::tau_figures $cell $corner]
     }
@@ -727,7 +739,7 @@ proc jisync::spec_energy {cell netlist corner} {
     set subject [jisync::measure_subject $cell]
     set path [file join [jisync::measure_dir $cell $corner] netlist.key]
     set key [jisync::tau_key $netlist [dict get $subject subckt] $corner $subject]
-    if {![file readable $path] || [string trim [join [jisync::read_lines $path "the netlist key"]]] ne $key} {
+    if {![jisync::key_matches $path $key]} {
         error "jisync: the energy of $cell at $corner was not measured on this netlist; run jisync::measure $cell first"
     }
     return [expr {1000 * [dict get [jisync::cell_figures $cell $corner] energy_per_clock toggling]}]
@@ -770,10 +782,7 @@ proc jisync::tau_latch_jobs {jobs} {
         lassign [dict get $job tau] subject corner netlist
         set cell [dict get $subject cell]
         set dir [jisync::measure_dir $cell $corner]
-        set ss [dict create]
-        foreach point [jisync::measured $cell $corner tau_ss] {
-            dict set ss [dict get $point latch] $point
-        }
+        set ss [jisync::tau_ss_points $cell $corner]
         foreach latch {master slave} {
             set deck [jisync::tau_family $subject $corner $netlist $latch [dict get $ss $latch]]
             lappend after [dict create name $cell/$corner/tau_$latch folder [file join $dir run tau_$latch] \
@@ -809,10 +818,7 @@ proc jisync::wrong_q_check {cell corner {offset 3.0}} {
     set vdd [dict get [jisync::corner $corner] vdd]
     set points [jisync::measured $cell $corner tau_master]
     set balance [dict get [lindex $points 0] offset]
-    set ss [dict create]
-    foreach point [jisync::measured $cell $corner tau_ss] {
-        dict set ss [dict get $point latch] $point
-    }
+    set ss [jisync::tau_ss_points $cell $corner]
     set deck [jisync::tau_family $subject $corner $netlist master [dict get $ss master]]
     set text [dict get $deck deck]
     set period 8.0
@@ -931,10 +937,7 @@ proc jisync::corners_datasheet_text {corners} {
     foreach corner $corners {
         foreach cell [jisync::tau_cells] {
             set name [jisync::view_name $cell]
-            set ss [dict create]
-            foreach point [jisync::measured $cell $corner tau_ss] {
-                dict set ss [dict get $point latch] $point
-            }
+            set ss [jisync::tau_ss_points $cell $corner]
             foreach latch {master slave} {
                 set points [jisync::measured $cell $corner tau_$latch]
                 if {[catch {jisync::tau_fit [lrange $points 1 end]} fit]} {
@@ -952,9 +955,8 @@ proc jisync::corners_datasheet_text {corners} {
     foreach corner $corners {
         foreach cell [jisync::tau_cells] {
             set name [jisync::view_name $cell]
-            set kit_cell [expr {$name eq $cell ? $cell : [jisync::cell_info $cell kit]}]
             if {[catch {
-                set ratio [expr {[dict get [jisync::tau_figures $cell $corner] tau_eff] / [dict get [jisync::tau_figures $kit_cell $corner] tau_eff]}]
+                set ratio [expr {$name eq $cell ? 1.0 : [jisync::tau_eff_over_kit $cell $corner]}]
                 set columns [list [jisync::figure_text [dict get [jisync::tau_figures $cell $corner] tau_eff]] [format %.2f $ratio]]
             }]} {
                 set columns {"no fit" -}
@@ -1024,13 +1026,18 @@ proc jisync::toml_blocks {path kind} {
     return $blocks
 }
 
+# tau_eff of CELL over its kit flop's at CORNER
+proc jisync::tau_eff_over_kit {cell corner} {
+    set kit_cell [jisync::cell_info $cell kit]
+    return [expr {[dict get [jisync::tau_figures $cell $corner] tau_eff] / [dict get [jisync::tau_figures $kit_cell $corner] tau_eff]}]
+}
+
 # Each register whose tau_eff over the kit flop's at CORNER passes its row
 proc jisync::tau_limit_breaks {corners} {
     set broken {}
     dict for {cell most} [jisync::tau_limits] {
-        set kit_cell [jisync::cell_info $cell kit]
         foreach corner $corners {
-            set ratio [expr {[dict get [jisync::tau_figures $cell $corner] tau_eff] / [dict get [jisync::tau_figures $kit_cell $corner] tau_eff]}]
+            set ratio [jisync::tau_eff_over_kit $cell $corner]
             if {$ratio > $most} {
                 lappend broken [format "%s at %s: tau_eff over the kit flop's is %.3f, over its limit %s" $cell $corner $ratio $most]
             }

@@ -195,7 +195,7 @@ proc fresh_tau {cell corner} {
     set subject [jisync::measure_subject $cell]
     set key [jisync::tau_key [jisync::measure_netlist $cell] [dict get $subject subckt] $corner $subject]
     set path [jisync::tau_key_path $cell $corner]
-    if {[string trim [join [jisync::read_lines $path "the tau key"]]] ne $key} {
+    if {![jisync::key_matches $path $key]} {
         error "the tau results of $cell at $corner were measured by other code or on another netlist"
     }
     return [jisync::tau_figures $cell $corner]
