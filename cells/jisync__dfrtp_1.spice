@@ -1,4 +1,5 @@
 * jisync__dfrtp_1, written by jisync::write_schematic from the topology in tcl/cells/dfrtp_1.tcl
+* widths mn 0.520 mp 0.840 fb 0.360 lvt 0 smn 0.420 smp 0.640
 .subckt jisync__dfrtp_1 CLK D RESET_B VGND VNB VPB VPWR Q
 XKN1 clkn CLK VGND VNB sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 XKP1 clkn CLK VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15

@@ -636,8 +636,11 @@ ANTENNAGATEAREA from the gates in the layout, so it also appears on an
 output that drives a gate (HI and LO of conb_1), and it adds
 ANTENNADIFFAREA to every output. Because the Views table asks for the gate
 area of the schematic, ``jisync::views`` compares each input's figure with
-the gate area of the schematic and fails when they differ by more than 1e-6
-um2. They agree on every cell as drawn.
+the gate area of the schematic that the last draw wrote, at the widths
+that its second line records, and fails when they differ by more than
+1e-6 um2. They agree on every cell as drawn. The check once took the
+committed widths instead, so a cell drawn at any other vector failed in
+``views``.
 
 We also tried the other options of ``lef write``, and signoff's lef check
 passed each of them. ``-toplayer`` keeps only the highest layer of a pin,
@@ -659,6 +662,33 @@ datasheet.
 With this LEF, ``signoff run signoff/jisync.toml --only
 lef,abutment,routed,drc,lvs`` passed, and ringcount routed with no
 violation in detailed routing.
+
+Views of the cells a user works on
+----------------------------------
+
+A user in Magic draws and measures the one cell under study, not the
+library. ``jisync::views sync2rtp_1`` therefore writes sync2rtp_1's
+entries from build/ and takes every other cell's from the committed
+views: its MACRO in the LEF, its cell group in each Liberty, its Verilog
+file, its rows and section of the datasheet and its lines of the tau
+points. The kit flop's tau rows come from build/ as well when a named
+register is set beside it, because ``jisync::measure`` measures a cell's
+kit cell with it unless build/measure already holds the kit cell's
+results under the key of its netlist, the corner and the bench code. One
+line says which cells came from where. A missing layout or result, or a
+committed file that is cut short or lacks a cell, fails with the call that
+would write it, and nothing is written. ``jisync::views`` with no cell
+takes every cell from build/, as ``make library`` runs it. When build/
+holds what the committed views were made from, both write the committed
+files byte for byte (``tests/views.test``, views-named and user-calls,
+the latter with measure stubbed by the committed results).
+
+``jisync::block`` run inside Magic draws every library cell that has no
+GDS in build/gds at its committed widths, and says so, because the flow
+places them all. It prints a line as each ORFS stage starts (synth,
+floorplan, place, cts, route, finish) and keeps the flow's whole output in
+build/block/NAME/flow.log. Without the library LEF or Liberty in
+build/views it names the views call.
 
 Characterisation
 ----------------
@@ -699,15 +729,15 @@ those files.
        does.
    * - reset_tables
      - RESET_B falling with Q high in each of the four side states of CLK
-       and D; the table keeps the slowest, and that event's slew and
-       energy.
+       and D; the delay and slew tables keep the slowest, and the energy
+       table the state with CLK and D low.
    * - setup, hold, reset_constraints
      - searches for setup and hold of both D edges, recovery and removal
        on a 3 by 3 grid of clock and constrained slews (0.01, 0.5 and
        1.5 ns, as the kit's tables), at the first stage's output node.
    * - power
-     - pin charge and each input's own energy at five slews, and energy
-       per clock.
+     - pin charge and each input's own energy at five slews (D's with CLK
+       low and again with CLK high), and energy per clock.
    * - leakage_states, leakage
      - the node voltages of each leakage state, then its operating point.
 
@@ -755,26 +785,50 @@ master then took RESET_B's release 25 ps or more sooner than from the
 operating point, which is where signoff's arcs check starts.
 
 Pin capacitance is the charge that an input's source gives over the swing,
-for a rising and a falling edge at the middle slew. Energies are drawn
-from VPWR (VPB shares its source), less the mean leakage over the window,
-and less C V^2 of the load where the output rises. The power family gives
-each input's own energy when the output stays (CLK with D equal to Q, D
-with CLK low, RESET_B with Q low), and the delay tables give the output's
-internal energy at every point. A flop's CLK to Q energy is the clock
-edge's less CLK's own rising energy at the same slew, as in the kit's
-flop, because OpenSTA adds an input pin's internal power to every arc's.
-The energies of one period then add up to the energy per clock: with D
-toggling, CLK's own rise and fall, half of the arc's rise and fall, half
-of D's own and C V^2 / 2 of the load gave within 5% of the bench, where
-the arcs that still held CLK's energy gave 18% more
-(``liberty-energy-sum``).
+for a rising and a falling edge at the middle slew, with the clock low.
+Energies are drawn from VPWR (VPB shares its source), less the mean
+leakage over the window. An output edge's internal energy is also less
+half of C V^2 of the load, on the rising and the falling edge alike, as
+the kit's Liberty books it, because a tool adds C V^2 / 2 for every edge
+of a net. A falling table therefore goes negative at large loads: inv_1's
+is -0.29 pJ at 0.18 pF, which is minus C V^2 / 2 within 5%
+(``booking-inv-fall``). Until this booking, all of C V^2 came off the
+rising edge. Rise plus fall of every arc is the same either way, within
+1% of the tables of 0598f38, and so is energy per clock
+(``booking-sum``, ``booking-energy-per-clock``).
+
+The power family gives each input's own energy when the output stays (CLK
+with D and Q low, RESET_B with CLK, D and Q low). D's is
+given twice, with a ``when`` for each clock state: with CLK low, when the
+master follows D and its nodes switch, and with CLK high, when only D's
+own gates do. The delay tables give the output's internal energy at every
+point. A flop's CLK to Q energy is the clock edge's less CLK's own rising
+energy at the same slew, as in the kit's flop, because OpenSTA adds an
+input pin's internal power to every arc's. The clear arc's energy is that
+of RESET_B falling with CLK and D low, the state in which RESET_B's own
+energy is measured, less that own falling energy, which RESET_B's pin
+table already holds. Its delay still comes from the slowest of the four
+states. The four differ by up to 14 fJ of energy while their delays
+differ by 1.5%, so an energy taken from the slowest state jumped between
+neighbouring points. The energies of one period then add up to the energy
+per clock: with D toggling, CLK's own rise and fall, half of the arc's
+rise and fall, half of D's own with CLK low and C V^2 / 2 of the load gave
+within 5% of the bench, where the arcs that still held CLK's energy gave
+18% more (``liberty-energy-sum``).
 
 Leakage takes two steps. A transient visits each state (for a flop, every
 level of CLK and D with Q low and high and with RESET_B high, and four
 with RESET_B low) and records every node of the cell at the end of the
 state. Then one operating point holds a copy of the cell in each state,
 with its own supply and nodesets at those voltages, and the state's
-leakage is that supply's current. A process holds at most four flop
+leakage is that supply's current. The operating point runs at a gmin of
+1e-18 S. At ngspice's default of 1e-12 S, the 1.8 pA that gmin puts across
+each reversed junction decided several states: inv_1 with A low read
+1.91 pA, of which 1.80 pA was gmin. In a run of every leakage deck of
+every cell and kit cell at both CI corners, gmin at 1e-15, 1e-18, 1e-21
+and 1e-24 S, a thousandth of 1e-18 moved no state by more than 0.015%
+(study/leakage_gmin), and ``tests/measure.test`` repeats that for one
+state of inv_1 and one of dfrtp_1 (``gmin-inv_1``, ``gmin-dfrtp_1``). A process holds at most four flop
 stages (four dfrtp_1 or two sync2rtp_1), because each copy of a stage
 costs ngspice about 25 MB. A transient
 alone will not serve. At reltol 1e-4 the capacitive currents' error is a
@@ -824,10 +878,21 @@ times the kit flop's.
 
 Leakage is where the svt pair costs most. Whenever m is high, the pair's
 0.84 um pfet_01v8 leaks from VPWR into mb: 210 pA of the 238 pA that the
-flop draws in its reset state at tt_025C_1v80. The mean of the states is
-5.4 times the kit flop's at tt_025C_1v80, and at ss_125C_1v60 the states
-with m high draw 6.8 nW against 0.16 to 0.20 nW for the kit's flop. The
-tuning limits will have to weigh this.
+flop drew in its reset state at tt_025C_1v80 at ngspice's default gmin,
+and 217 pA in all at the gmin of 1e-18 S. gmin hid the gap. With it at
+the default, the mean of the states was 5.4 times the kit flop's at
+tt_025C_1v80 (0.337 against 0.063 nW). At 1e-18 S it is 17 times
+(0.297 against 0.0175 nW), because most of the kit flop's figure was
+gmin. At ss_125C_1v60 the states with m high draw 6.8 nW against 0.12 to
+0.16 nW for the kit's flop, and the means are 5.42 against 0.137 nW.
+These are the figures of the run whose views the commit after 0598f38
+holds. The tuning limits will have to weigh this.
+
+The clear arc's energy at the middle point is 9.3 fJ against the kit
+flop's 6.7 fJ in the same run, from RESET_B falling with CLK and D low,
+less RESET_B's own. Before, it was 30.4 against 27.6 fJ, from the
+slowest state and with RESET_B's own energy kept in. sync2rtp_1 resets two
+stages, and its arc takes 57.1 fJ.
 
 Resolution
 ~~~~~~~~~~
@@ -1155,3 +1220,13 @@ tau_ss over the fit, and print the stretch rows. The rows of sync3rtp_1
 and dfrtp_mh_1 wait for those cells and stand in signoff/pending. The faults' build is ``make cells``,
 which draws the cells and their schematics, because the layout faults are
 caught by LVS and need no characterisation.
+
+The review of the plan that compared the characteriser with the kit's
+Liberty also drew random layout faults into our cells. One survived,
+found again with a second seed: inv_1's pFET diffusion drawn 5 nm narrow,
+which extracts at w = 0.995 um against 1.0 um in the schematic and so lies
+inside the 1% size tolerance of signoff's LVS. It stands in
+signoff/pending as miss:draw:inv_1_pfet_5nm. The published figures stay
+true for such a drawing, because every one is measured on the netlist
+that ``signoff extract`` writes from the layout, which carries the width
+as drawn, not on the schematic.

@@ -9,7 +9,9 @@ wrote from the second, and the row as drawn, as changes to the
 architecture, and had no part in either. The fourth read the platform,
 the first routed block and its ring bench. The fifth read the two flops,
 their views and their tests. The sixth read the characteriser, and the
-seventh the tau benches. A finding whose part is not
+seventh the tau benches. The third review of the plan read the change to
+the resolving loops, and set the characteriser's figures for the kit's
+inv_1, buf_2 and dfrtp_1 against the kit's own Liberty. A finding whose part is not
 built yet names the part that will carry its test, and stands in
 signoff/pending.
 
@@ -194,7 +196,7 @@ Review of the new rules
    * - 9
      - Whole-width HVTP turns an svt pair into hvt, and a hole reaching the row edge meets a flipped row's hole diagonally (0.02 um at a two-site shift).
      - medium
-     - The hole stays 0.19 um from the sides and leaves 0.38 um at the top edge, so an svt pFET ends at 3.52 um, and the lvt hole reaches y_well.
+     - The hole stays 0.38 um from the sides, so that no strip narrower than hvtp.1 is left beside a tap cell's n-tap island (the plan's finding 17), and leaves 0.38 um at the top edge, so an svt pFET ends at 3.52 um, and the lvt hole reaches y_well.
      - signoff drc and abutment on dfrtp_1.
    * - 10
      - The notes said a pFET could be 1.73 um beside the middle gate contact, where Magic asks 0.235 um from the contact and it can be 1.655 um.
@@ -465,3 +467,87 @@ The reviewer did not find the cause of the cold floor, and did not run
 sync2rtp_1 or the kit flop at the cold corner, a signoff run, the CPU
 budget, the plot's generator beyond its input checks, or the wrong-Q
 check at ss_125C_1v60.
+
+Third review of the plan
+------------------------
+
+One reviewer with no part in the change to the resolving loops read it
+against the requirements, the plan and the drawn stage (findings 22 to 26),
+and two more findings came from the tau measurements (27 and 28). The
+characteriser's figures for the kit's inv_1, buf_2 and dfrtp_1 at
+tt_025C_1v80 were set against the kit's Liberty. Timing definitions, edges
+and senses agreed and no table was off by a factor of 2, and the four
+faults in energy and leakage are rows 29 to 32. A row whose part is not
+built names the issue that carries it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 22
+     - With the feedback and keeper pFETs svt and the reset and input pFETs beside them hvt, the gaps between gate edges are 0.28 to 0.33 um, against 0.36 um for hvtp.3 and hvtp.4, and an lvt feedback stack would break lvtn.3 and lvtn.2.
+     - high
+     - Every device of the four loop gates is svt, the reset pFET in the feedback gate included, one hole a run of svt gates, and lvt stays on ``mn`` alone.
+     - The loops' issue (svt loops redrawn): signoff drc and abutment at the least and widest vectors with lvt 0 and 1. Not drawn yet.
+   * - 23
+     - ``energy tt`` as no larger than the draw's rejects every widening of ``fb``, ``fbp``, ``kn`` and ``kp``, which each hold a clocked device.
+     - high
+     - ``energy tt`` allows the area's growth to energy per clock with D toggling at tt_025C_1v80, unless ``energy_pct`` is given.
+     - The tune issue: a test in which a +0.1 um ``fb`` move from the committed draw is not rejected for energy. Not built yet.
+   * - 24
+     - With the master's round first, ``-iters 40`` is spent before ``kn`` and ``kp`` are tried.
+     - medium
+     - A slave round follows each master round at every step size.
+     - The tune issue: stubbed evaluations that never gain, under which every slave name is tried. Not built yet.
+   * - 25
+     - lvt over the feedback stack needs ``fb`` at 0.42 um, so the lvt move was always rejected, and a committed vector with lvt 1 made the user's call with ``fb 0.36`` fail.
+     - medium
+     - lvt stays on the nFET of the master's inverter.
+     - The loops' issue (the user's call over a committed vector with lvt 1) and the tune issue (the lvt move). Not built yet.
+   * - 26
+     - The tune budget treated every corner alike, where the cold corner resolves 20 to 30 times later and sync2rtp_1 costs three times dfrtp_1.
+     - medium
+     - The search scores by the loop estimate, and the full bench runs on the draw and the chosen vector only.
+     - The tune issue's budget from one measured evaluation. Not built yet.
+   * - 27
+     - A bisection judged by Q at the end of its window put the balance 7e-4 ps off on dfrtp_1 at ss_125C_1v60, and the fit came out 5% high.
+     - high
+     - The verdict is the way the master's loop nodes resolve.
+     - tests/tau.test (the fit on synthetic tails with the balance 3 fs off either way) and the tau benches' residuals at ss_125C_1v60 in doc/datasheet.md.
+   * - 28
+     - At ss_n40C_1v60 a D source that switched again within the window scattered the tail by a factor of three.
+     - medium
+     - D is held from its edge to the end of the window at every corner, and the window follows the corner's tau_ss.
+     - ``make corners`` with dfrtp_1, outside CI; its masters give no fit there and the corner stands in signoff/pending.
+   * - 29
+     - Leakage ran at ngspice's default gmin of 1e-12 S, whose 1.8 pA a junction decided several states (inv_1 with A low read 1.914 pA, of which 1.800 pA was gmin).
+     - medium
+     - The operating points run at a gmin of 1e-18 S, a thousandth of which moves no state of any cell or kit cell at either CI corner by more than 0.02%.
+     - tests/measure.test (gmin-inv_1, gmin-dfrtp_1, and gmin-default, which shows the default failing); study/leakage_gmin.
+   * - 30
+     - All of C V^2 of the load came off the rising edge, where the kit's Liberty takes half off each edge.
+     - medium
+     - Half on each edge of every arc, the clear arc included.
+     - tests/measure.test (booking-inv-fall, booking-sum, booking-energy-per-clock, liberty-energy-sum).
+   * - 31
+     - The clear arc's energy came from whichever side state was slowest, so neighbouring points jumped by up to 14 fJ, and it kept RESET_B's own energy, which the pin's table holds too.
+     - medium
+     - The energy comes from RESET_B falling with CLK and D low at every point, less RESET_B's own falling energy, measured in the same state.
+     - tests/measure.test (clear-energy-most, clear-energy-least, clear-energy-own-above, clear-energy-own-below).
+   * - 32
+     - D's pin energy was measured with CLK low only, while the master follows D.
+     - low
+     - D has an internal power group for each clock state, each measured in its state.
+     - tests/measure.test (pin-energy-states, pin-energy-liberty, pin-energy-missing); signoff's liberty check.
+
+Rising outputs of every cell were 10 to 31% slower than the kit's Liberty,
+but the kit's own inv_1 netlist without parasitics gave the same figures
+as ours in ngspice, so that difference lies between the models and the
+kit's Liberty, not in our benches. The reviewer did not get to the
+small-signal estimate with series stacks, or to dfrtp_mh_1 beyond its
+width caps.

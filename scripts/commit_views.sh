@@ -11,4 +11,12 @@ cp build/views/lib/*.lib lib/
 cp build/views/verilog/*.v verilog/
 cp build/views/platform/jisync/* platform/jisync/
 cp build/views/doc/datasheet.md build/views/doc/tau_tt_025C_1v80.tsv doc/
-echo "committed views updated from build/views"
+# the results that the views were written from, which the views' tests write from again
+for corner in tt_025C_1v80 ss_125C_1v60; do
+    for dir in build/measure/*/$corner; do
+        cell=$(basename "$(dirname "$dir")")
+        mkdir -p "tests/cases/measure/results/$cell/$corner"
+        cp "$dir"/*.txt "tests/cases/measure/results/$cell/$corner/"
+    done
+done
+echo "committed views and tests/cases/measure/results updated from build"

@@ -7,6 +7,6 @@ if {[catch {
     source [file join [file dirname [file dirname [file normalize [info script]]]] jisync.tcl]
     uplevel #0 [lindex $argv 0]
 } message]} {
-    puts stderr "jisync: $message"
+    puts stderr $message
     exit 1
 }

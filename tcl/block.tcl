@@ -3,6 +3,8 @@
 namespace eval jisync {
     # the files a routed block leaves in build/block/NAME
     variable block_results {6_final.odb 6_final.gds 6_final.v 6_final.def 6_final.spef 6_final.sdc}
+    # ORFS's stages, by the first digit of their steps' names (2_1_floorplan)
+    variable flow_stages {1 synth 2 floorplan 3 place 4 cts 5 route 6 finish}
 }
 
 proc jisync::block_source {name args} {
@@ -99,33 +101,42 @@ proc jisync::block_inputs {name} {
         error "jisync: the technology LEF $tech defines no SITE $site"
     }
     set lef [jisync::build_dir views lef jisync.lef]
+    set views_call "run jisync::views CELL for the cells drawn here, or jisync::views for a whole build"
+    if {![file exists $lef]} {
+        error "jisync: block $name needs the library LEF $lef; $views_call"
+    }
     set macros [dict keys [jisync::lef_sizes $lef]]
     set corner tt_025C_1v80
     if {[info exists ::env(JISYNC_CORNER)] && $::env(JISYNC_CORNER) ne ""} {
         set corner $::env(JISYNC_CORNER)
     }
     set lib [jisync::build_dir views lib jisync__$corner.lib]
+    if {![file exists $lib]} {
+        error "jisync: block $name cannot read the Liberty $lib; $views_call"
+    }
     set lib_cells [jisync::liberty_cells $lib]
 
     set needed [lsort -unique [concat $used [lmap cell $::jisync::library {jisync::full_name $cell}]]]
     foreach full $needed {
+        set short [string map {jisync__ ""} $full]
+        set ours [expr {$short in $::jisync::library}]
         if {$full ni $macros} {
-            error "jisync: block $name needs $full, which $lef does not hold"
+            error "jisync: block $name needs $full, which $lef does not hold[expr {$ours ? "; $views_call" : ""}]"
         }
         if {$full ni $lib_cells} {
-            error "jisync: block $name needs $full, which $lib does not hold"
+            error "jisync: block $name needs $full, which $lib does not hold[expr {$ours ? "; $views_call" : ""}]"
         }
         set gds [jisync::build_dir gds $full.gds]
         if {![jisync::is_gds $gds]} {
-            error "jisync: block $name needs the GDS of $full, and $gds is missing or no GDS stream"
+            error "jisync: block $name needs the GDS of $full, and $gds is missing or no GDS stream[expr {$ours ? "; run jisync::draw $short" : ""}]"
         }
     }
     return $needed
 }
 
 # block NAME: synthesis, place and route and the merged GDS through ORFS,
-# into build/block/NAME. The folder is emptied first, so a run that stops
-# leaves no GDS behind.
+# into build/block/NAME, with a line as each stage starts. The folder is
+# emptied first, so a run that stops leaves no GDS behind.
 proc jisync::block {name} {
     # The name becomes a folder that is emptied, so it may not climb out of build/block.
     if {![regexp {^[A-Za-z0-9_]+$} $name]} {
@@ -136,6 +147,17 @@ proc jisync::block {name} {
     }
     set out [jisync::build_dir block $name]
     file delete -force $out
+
+    # Inside Magic, a library cell with no GDS yet is drawn at its committed
+    # widths, so that a user who drew only the cell under study can route.
+    if {[jisync::in_magic]} {
+        foreach cell $::jisync::library {
+            if {![jisync::is_gds [jisync::build_dir gds [jisync::full_name $cell].gds]]} {
+                puts "jisync: block $name draws $cell at its committed widths ([jisync::widths_file $cell]), since build/gds has no GDS of it"
+                jisync::draw $cell
+            }
+        }
+    }
     jisync::block_inputs $name
     set flow [jisync::flow_home]
     jisync::pdk_root
@@ -146,7 +168,7 @@ proc jisync::block {name} {
     set command [list make -f [file join $flow Makefile] DESIGN_CONFIG=$config \
                      WORK_HOME=[file normalize $out] JISYNC_BUILD=[file normalize [jisync::build_dir]] \
                      NUM_CORES=[jisync::cores]]
-    if {[catch {exec {*}$command >& $log} message]} {
+    if {![jisync::run_flow $name $command $log]} {
         error "jisync: the flow for $name stopped; the last lines of $log:\n[jisync::tail $log 15]"
     }
 
@@ -161,6 +183,41 @@ proc jisync::block {name} {
         lappend written [file join $out $file]
     }
     return $written
+}
+
+# Run the flow's COMMAND with all its output into LOG, read line by line,
+# and print each ORFS stage as its first step starts. Returns 1 when the
+# flow ends well.
+proc jisync::run_flow {name command log} {
+    set output [open $log w]
+    set flow [open |[concat $command [list 2>@1]] r]
+    set stage ""
+    while {[gets $flow line] >= 0} {
+        puts $output $line
+        set step [jisync::flow_step $line]
+        if {$step eq ""} continue
+        set digit [string index $step 0]
+        if {![dict exists $::jisync::flow_stages $digit] || [dict get $::jisync::flow_stages $digit] eq $stage} continue
+        set stage [dict get $::jisync::flow_stages $digit]
+        flush $output
+        puts "jisync: block $name: $stage ($step), log $log"
+        flush stdout
+    }
+    close $output
+    return [expr {![catch {close $flow}]}]
+}
+
+# The step that a line of ORFS's make output starts, as make echoes its
+# command: flow.sh STEP SCRIPT for OpenROAD, synth.sh SCRIPT LOG for Yosys.
+# Any other line gives "".
+proc jisync::flow_step {line} {
+    if {[regexp {^\S*/scripts/flow\.sh\s+(\d+_\S+)} $line -> step]} {
+        return $step
+    }
+    if {[regexp {^\S*/scripts/synth\.sh\s+\S+\s+\S*/(\d+_[^/\s]+)\.log\s*$} $line -> step]} {
+        return $step
+    }
+    return ""
 }
 
 proc jisync::cores {} {

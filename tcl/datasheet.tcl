@@ -15,8 +15,10 @@ proc jisync::lef_sizes {path} {
     return $sizes
 }
 
-# Datasheet rows: each cell's area beside the kit cell nearest in function
-proc jisync::datasheet_text {} {
+# Datasheet rows: each cell's area beside the kit cell nearest in function.
+# KEPT holds rows to take in place of those made from build/: area and
+# figures by full name, tau by view name and corner.
+proc jisync::datasheet_text {{kept {}}} {
     set kit_lef [file join [jisync::pdk_root] sky130A libs.ref sky130_fd_sc_hd lef sky130_fd_sc_hd.lef]
     set kit [jisync::lef_sizes $kit_lef]
     set lines [list \
@@ -27,6 +29,10 @@ proc jisync::datasheet_text {} {
         "|---|---|---|---|---|---|---|"]
     foreach name $::jisync::library {
         set full [jisync::full_name $name]
+        if {[dict exists $kept area $full]} {
+            lappend lines [dict get $kept area $full]
+            continue
+        }
         lassign [dict get [jisync::read_mag [jisync::build_dir mag $full.mag]] bbox] x1 y1 x2 y2
         set area [expr {($x2 - $x1) * ($y2 - $y1)}]
         set sites [expr {round(($x2 - $x1) / [jisync::rule site_width])}]
@@ -39,19 +45,26 @@ proc jisync::datasheet_text {} {
         lappend lines [format "| %s | %d | %.3f | %s | %d | %.3f | %.2f |" $full $sites $area $other \
                            [expr {round($kw / 0.46)}] $kit_area [expr {$area / $kit_area}]]
     }
-    lappend lines "" {*}[jisync::datasheet_figures tt_025C_1v80] "" {*}[jisync::tau_datasheet_section {tt_025C_1v80 ss_125C_1v60}]
+    set figures [jisync::kept_part $kept figures]
+    set tau [jisync::kept_part $kept tau]
+    lappend lines "" {*}[jisync::datasheet_figures tt_025C_1v80 $figures] "" {*}[jisync::tau_datasheet_section $::jisync::view_corners $tau]
     return [join $lines \n]
 }
 
 # Each characterised cell beside its kit cell, both measured by the same
 # benches on the netlists of signoff extract, at the middle point of the
-# delay tables and the constraint tables
-proc jisync::datasheet_figures {corner} {
+# delay tables and the constraint tables. KEPT holds sections by full name
+# to take in place of those made from build/.
+proc jisync::datasheet_figures {corner {kept {}}} {
     lassign [jisync::specify_point] i j ci cj
     set lines [list "## Figures at $corner" "" \
         "Both columns come from \`jisync::measure\` on the netlists that \`signoff extract\` writes, ours and the kit cell's, with the same benches. Delays and slews are at the middle point of the delay tables, a [lindex [jisync::measure_slews] $i] ns input slew and the middle load of the cell's grid (given with each cell). Pin capacitance is the mean of rise and fall, leakage the mean of the states the Liberty lists, and arc energy the rise and fall internal energy of the output at the same point, summed. Energy per clock is drawn from VPWR over one period of a [jisync::figure_text $::jisync::energy_period] ns clock with the middle load on Q. sync2rtp_1 holds two flops and is set beside one kit flop. The figures are those of the \`make library\` run that \`make views\` copied here." ""]
     foreach name $::jisync::library {
         if {![jisync::characterised $name]} continue
+        if {[dict exists $kept [jisync::full_name $name]]} {
+            lappend lines {*}[dict get $kept [jisync::full_name $name]]
+            continue
+        }
         set kit_cell [jisync::cell_info $name kit]
         set ours [jisync::cell_figures $name $corner]
         set theirs [jisync::cell_figures $kit_cell $corner]

@@ -1,9 +1,16 @@
 # Liberty: one library a corner, holding every drawn cell
 
-proc jisync::liberty_text {corner} {
+# The library at CORNER, with the cell groups that KEPT holds by full name
+# in place of those made from build/
+proc jisync::liberty_text {corner {kept {}}} {
     set lines [jisync::liberty_header $corner]
     foreach name $::jisync::library {
-        lappend lines {*}[jisync::liberty_cell $name $corner]
+        set full [jisync::full_name $name]
+        if {[dict exists $kept $full]} {
+            lappend lines {*}[dict get $kept $full]
+        } else {
+            lappend lines {*}[jisync::liberty_cell $name $corner]
+        }
     }
     lappend lines "\}" ""
     return [join $lines \n]
@@ -250,11 +257,16 @@ proc jisync::liberty_pin_figures {figures pin direction} {
             "            rise_capacitance : [jisync::liberty_number $rise];" \
             "            fall_capacitance : [jisync::liberty_number $fall];"
         if {[dict exists $figures pin_energy $pin]} {
-            lassign [dict get $figures pin_energy $pin] rise fall
-            lappend lines "            internal_power () \{"
-            lappend lines {*}[jisync::liberty_table 16 rise_power energy_5 [list [dict get $figures slews]] [list $rise]]
-            lappend lines {*}[jisync::liberty_table 16 fall_power energy_5 [list [dict get $figures slews]] [list $fall]]
-            lappend lines "            \}"
+            dict for {when energies} [dict get $figures pin_energy $pin] {
+                lassign $energies rise fall
+                lappend lines "            internal_power () \{"
+                if {$when ne ""} {
+                    lappend lines "                when : \"$when\";"
+                }
+                lappend lines {*}[jisync::liberty_table 16 rise_power energy_5 [list [dict get $figures slews]] [list $rise]]
+                lappend lines {*}[jisync::liberty_table 16 fall_power energy_5 [list [dict get $figures slews]] [list $fall]]
+                lappend lines "            \}"
+            }
         }
         foreach constraint [dict get $figures constraints] {
             if {[dict get $constraint pin] ne $pin} continue

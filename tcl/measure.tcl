@@ -36,6 +36,15 @@ namespace eval jisync {
     variable fast_ramp 0.02
     # clock period of the energy-per-clock runs, in ns
     variable energy_period 10.0
+    # the clear arc's event whose energy the Liberty gives: the fourth, with
+    # CLK and D low, the state in which RESET_B's own energy is measured
+    variable clear_energy_event 4
+    # gmin of the leakage operating points. ngspice's default of 1e-12 S
+    # puts 1.8 pA across each reversed junction at 1.8 V, more than the
+    # whole leakage of some states; at 1e-18 a thousandfold smaller gmin
+    # moves no state of any cell or kit cell by more than 0.02%
+    # (study/leakage_gmin).
+    variable leakage_gmin 1e-18
     # families of a cell by its kind
     variable families {
         logic {tables power}
@@ -521,7 +530,8 @@ proc jisync::read_points {path fields count} {
 # families: the clear arc
 
 # RESET_B falls four times with Q high, once in each side state of CLK and
-# D ({CLK D} = 11, 10, 01, 00), and the table keeps the slowest. Each phase
+# D ({CLK D} = 11, 10, 01, 00). The delay table keeps the slowest, and the
+# energy table the fourth (clear_energy_event). Each phase
 # lasts h, and the register is filled with ones before each event.
 proc jisync::reset_schedule {stages} {
     set f $::jisync::fast_ramp
@@ -963,13 +973,24 @@ proc jisync::power_schedule {subject g plateau} {
         dict lappend edges $clock [list $t 1 $f] [list [expr {$t + $step}] 0 $f]
         set t [expr {$t + 2 * $step}]
     }
-    foreach pin [list $clock $data $clear] name [list $CLK $D $RB] first {1 1 0} {
+    foreach pin [list $clock $data $clear] name [list $CLK $D $RB] first {1 1 0} when [list {} !$CLK {}] {
         foreach value [list $first [expr {!$first}]] {
             dict lappend edges $pin [list $t $value s/0.6]
-            lappend windows [list pin $t [expr {$t + $w}] $name [expr {$value ? "rise" : "fall"}]]
+            lappend windows [list pin $t [expr {$t + $w}] $name [expr {$value ? "rise" : "fall"}] $when]
             set t [expr {$t + $w}]
         }
     }
+    # D again with CLK high, where the master holds and only D's own
+    # gates switch
+    dict lappend edges $clock [list $t 1 $f]
+    set t [expr {$t + $step}]
+    foreach value {1 0} {
+        dict lappend edges $data [list $t $value s/0.6]
+        lappend windows [list pin $t [expr {$t + $w}] $D [expr {$value ? "rise" : "fall"}] $CLK]
+        set t [expr {$t + $w}]
+    }
+    dict lappend edges $clock [list $t 0 $f]
+    set t [expr {$t + $step}]
     # energy per clock, D steady at 0, then D toggling in each low phase
     set period $::jisync::energy_period
     foreach toggling {0 1} {
@@ -1042,7 +1063,7 @@ proc jisync::power_family {subject corner netlist {part power} {load ""}} {
     }
     set k 0
     foreach window [dict get $schedule windows] {
-        lassign $window kind from to what edge
+        lassign $window kind from to what edge when
         if {$kind ni $kinds} continue
         set name m$k
         set range "from=[jisync::ns $from] to=[jisync::ns $to]"
@@ -1065,7 +1086,8 @@ proc jisync::power_family {subject corner netlist {part power} {load ""}} {
                 set pin [string tolower $what]
                 lappend measures "meas tran ${name}p integ i(v$pin) $range" "meas tran $name integ i(vvpwr) $range"
                 lappend values "\$&${name}p"
-                lappend fields "charge:$what:$edge" "energy:$what:$edge:[expr {$to - $from}]"
+                set label [expr {$when eq "" ? $what : "$what@$when"}]
+                lappend fields "charge:$label:$edge" "energy:$label:$edge:[expr {$to - $from}]"
             }
             clock {
                 lappend measures "meas tran $name integ i(vvpwr) $range"
@@ -1176,7 +1198,7 @@ proc jisync::leakage_op_deck {subject corner netlist states nodes point indices}
         lappend lines ".nodeset [join $sets]"
     }
     set currents [lmap k $indices {string cat "\$&i(vvpwr$k)"}]
-    lappend lines ".control" "set num_threads=1" "set noaskquit" "shell rm -f points.txt" "op" \
+    lappend lines ".options gmin=$::jisync::leakage_gmin" ".control" "set num_threads=1" "set noaskquit" "shell rm -f points.txt" "op" \
         "echo \"point [join $currents]\" >> points.txt" "echo \"progress 1 of 1\"" "quit" ".endc" ".end" ""
     return [dict create deck [join $lines \n] points 1 fields [lmap k $indices {string cat leak:[lindex $states $k]}]]
 }
@@ -1206,6 +1228,20 @@ proc jisync::cell_families {subject} {
     return [linsert $families end leakage_states]
 }
 
+# whether CELL's results at every one of CORNERS carry the key of its
+# extracted netlist, the corner and the bench code
+proc jisync::measured_on_netlist {cell corners} {
+    set subject [jisync::measure_subject $cell]
+    set netlist [jisync::measure_netlist $cell]
+    foreach corner $corners {
+        set key [jisync::tau_key $netlist [dict get $subject subckt] $corner $subject]
+        if {![jisync::key_matches [file join [jisync::measure_dir $cell $corner] netlist.key] $key]} {
+            return 0
+        }
+    }
+    return 1
+}
+
 proc jisync::measure_dir {cell corner} {
     return [jisync::build_dir measure $cell $corner]
 }
@@ -1226,6 +1262,7 @@ proc jisync::measure_jobs {cell corners} {
             set families {}
         }
         set dir [jisync::measure_dir $cell $corner]
+        file delete -force [file join $dir netlist.key]
         if {[dict get $subject kind] eq "register"} {
             lappend jobs [jisync::tau_ss_job $subject $corner $netlist]
         }
@@ -1377,7 +1414,28 @@ proc jisync::measure {args} {
     foreach corner $corners {
         jisync::corner $corner
     }
-    jisync::extract_for_measure $cells
+
+    # Each cell's kit cell is measured too, since every datasheet row and
+    # ratio of the cell takes the kit cell's figures from the same benches,
+    # unless its results here already carry the key of its netlist, these
+    # corners and this code.
+    set kits {}
+    foreach cell $cells {
+        if {$cell ni $::jisync::library || ![jisync::characterised $cell]} continue
+        set kit_cell [jisync::cell_info $cell kit]
+        if {$kit_cell ni $cells && $kit_cell ni $kits} {
+            lappend kits $kit_cell
+        }
+    }
+    jisync::extract_for_measure [concat $cells $kits]
+    foreach kit_cell $kits {
+        if {[jisync::measured_on_netlist $kit_cell $corners]} {
+            puts "measure: $kit_cell is kept from build/measure, measured on the same netlist and benches"
+        } else {
+            puts "measure: $kit_cell is measured too, as the kit cell that the datasheet and the ratios set beside ours"
+            lappend cells $kit_cell
+        }
+    }
     set jobs {}
     foreach cell $cells {
         lappend jobs {*}[jisync::measure_jobs $cell $corners]
@@ -1460,8 +1518,10 @@ proc jisync::grid_table {points field scale} {
 
 # Every figure of CELL at CORNER that the views use, from the family files:
 # times in ns, capacitance in pF, energy in pJ and leakage in nW. Energy is
-# drawn from VPWR, less the mean leakage over its window and less the load's
-# C V^2 where the output rises.
+# drawn from VPWR, less the mean leakage over its window. An output edge's
+# internal energy is also less half of the load's C V^2, on the rising and
+# the falling edge alike, as the kit's Liberty books it, so a falling table
+# may go negative.
 proc jisync::cell_figures {cell corner} {
     set subject [jisync::measure_subject $cell]
     set vdd [dict get [jisync::corner $corner] vdd]
@@ -1486,26 +1546,45 @@ proc jisync::cell_figures {cell corner} {
     set leak_watts [expr {$total / [dict size $states]}]
     dict set figures leakage $states
 
-    # pin capacitance at the middle slew, and input pins' own energy
+    # pin capacitance at the middle slew, with the clock low, and input
+    # pins' own energy, by clock state where the bench gives one
     set power [jisync::measured $cell $corner power]
     set middle [jisync::point_at $power slew [lindex $slews 2]]
     foreach pin [dict get $subject inputs] {
-        set rise [expr {-[dict get $middle charge:$pin:rise] / $vdd * 1e12}]
-        set fall [expr {[dict get $middle charge:$pin:fall] / $vdd * 1e12}]
+        set label $pin
+        if {![dict exists $middle charge:$pin:rise] && [dict get $subject kind] eq "register"} {
+            set label "$pin@![dict get $subject clock]"
+        }
+        foreach field [list charge:$label:rise charge:$label:fall] {
+            if {![dict exists $middle $field]} {
+                error "jisync: the power results of $cell at $corner hold no $field"
+            }
+        }
+        set rise [expr {-[dict get $middle charge:$label:rise] / $vdd * 1e12}]
+        set fall [expr {[dict get $middle charge:$label:fall] / $vdd * 1e12}]
         dict set figures capacitance $pin [list $rise $fall]
         if {[dict get $subject kind] ne "register"} continue
-        set energies {}
-        foreach edge {rise fall} {
-            set field [lsearch -inline -glob [dict keys $middle] energy:$pin:$edge:*]
-            set window [lindex [split $field :] end]
+        set states [dict create]
+        foreach field [dict keys $middle] {
+            if {![regexp "^energy:[list $pin](?:@(\[^:\]+))?:(rise|fall):(\[0-9.eE+-\]+)\$" $field -> when edge window]} continue
             set values {}
             foreach slew $slews {
                 set point [jisync::point_at $power slew $slew]
                 lappend values [expr {(-[dict get $point $field] * $vdd - $leak_watts * $window * 1e-9) * 1e12}]
             }
-            lappend energies $values
+            dict set states $when $edge $values
         }
-        dict set figures pin_energy $pin $energies
+        if {![dict size $states]} {
+            error "jisync: the power results of $cell at $corner hold no energy of $pin"
+        }
+        dict for {when edges} $states {
+            foreach edge {rise fall} {
+                if {![dict exists $edges $edge]} {
+                    error "jisync: the power results of $cell at $corner hold no $edge energy of $pin[expr {$when eq "" ? "" : " when $when"}]"
+                }
+            }
+            dict set figures pin_energy $pin $when [list [dict get $edges rise] [dict get $edges fall]]
+        }
     }
 
     # delay, slew and energy tables of the output
@@ -1516,12 +1595,10 @@ proc jisync::cell_figures {cell corner} {
         dict set arc ${edge}_transition [jisync::grid_table $tables s_$edge 1e9]
         set rows {}
         foreach point $tables {
-            set energy [expr {-[dict get $point q_$edge] * $vdd - $leak_watts * [dict get $point window] * 1e-9}]
-            if {$edge eq "rise"} {
-                set energy [expr {$energy - [dict get $point load] * 1e-12 * $vdd * $vdd}]
-            }
+            set energy [expr {-[dict get $point q_$edge] * $vdd - $leak_watts * [dict get $point window] * 1e-9
+                              - [dict get $point load] * 1e-12 * $vdd * $vdd / 2.0}]
             if {[dict get $subject kind] eq "register"} {
-                set own [lindex [dict get $figures pin_energy [dict get $subject clock]] 0 [expr {int([dict get $point i])}]]
+                set own [lindex [jisync::pin_energy $figures [dict get $subject clock]] 0 [expr {int([dict get $point i])}]]
                 set energy [expr {$energy - $own * 1e-12}]
             }
             dict set point energy [expr {$energy * 1e12}]
@@ -1540,16 +1617,22 @@ proc jisync::cell_figures {cell corner} {
     dict set arc timing_sense non_unate
     dict lappend figures arcs $arc
 
-    # the clear arc, from the slowest side state at each point
+    # the clear arc: delay and slew from the slowest side state at each
+    # point, energy from the side state in which RESET_B's own energy is
+    # measured, less that energy
+    set clear_own [lindex [jisync::pin_energy $figures [dict get $subject clear]] 1]
+    set k $::jisync::clear_energy_event
     set slowest {}
     foreach point [jisync::measured $cell $corner reset_tables] {
         set worst ""
-        foreach k {1 2 3 4} {
-            if {$worst eq "" || [dict get $point d_e$k] > [dict get $point d_e$worst]} {
-                set worst $k
+        foreach event {1 2 3 4} {
+            if {$worst eq "" || [dict get $point d_e$event] > [dict get $point d_e$worst]} {
+                set worst $event
             }
         }
-        set energy [expr {(-[dict get $point q_e$worst] * $vdd - $leak_watts * [dict get $point window] * 1e-9) * 1e12}]
+        set own [lindex $clear_own [expr {int([dict get $point i])}]]
+        set energy [expr {(-[dict get $point q_e$k] * $vdd - $leak_watts * [dict get $point window] * 1e-9
+                           - [dict get $point load] * 1e-12 * $vdd * $vdd / 2.0) * 1e12 - $own}]
         lappend slowest [dict create i [dict get $point i] j [dict get $point j] d [dict get $point d_e$worst] \
                              s [dict get $point s_e$worst] energy $energy]
     }
@@ -1594,6 +1677,16 @@ proc jisync::cell_figures {cell corner} {
         dict set figures energy_per_clock $what [expr {-[dict get $middle $field] * $vdd / $periods * 1e12}]
     }
     return $figures
+}
+
+# PIN's own energy from FIGURES, {RISE FALL} by slew, in the one state
+# in which it is measured
+proc jisync::pin_energy {figures pin} {
+    set states [dict get $figures pin_energy $pin]
+    if {![dict exists $states ""]} {
+        error "jisync: $pin's energy is measured by clock state, not once"
+    }
+    return [dict get $states ""]
 }
 
 # first-stage constraints

@@ -23,7 +23,7 @@ proc jisync::schematic_text {name vector} {
     set ports [jisync::cell_info $name ports]
     set length [jisync::rule gate_length]
     set lines [list "* $full, written by jisync::write_schematic from the topology in tcl/cells/$name.tcl" \
-                   ".subckt $full [join $ports]"]
+                   [string trimright "* widths $vector"] ".subckt $full [join $ports]"]
     foreach device [jisync::topology $name $vector] {
         lassign $device id kind drain gate source body width
         set model [jisync::device $kind model]

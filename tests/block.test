@@ -271,6 +271,85 @@ test block-no-flow {a machine without ORFS fails before the flow and leaves no G
     restore_build
 } -result {1 1 0}
 
+# block before views
+
+test block-before-views {a build with the template and a drawn cell but no views names the views call} -setup {
+    set dir [block_build]
+    file delete -force [file join $dir views]
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*block ringcount needs the library LEF *views/lef/jisync.lef; run jisync::views CELL for the cells drawn here, or jisync::views for a whole build"
+
+test block-before-liberty {a build with the LEF but no Liberty names the views call} -setup {
+    set dir [block_build]
+    file delete [file join $dir views lib jisync__tt_025C_1v80.lib]
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*block ringcount cannot read the Liberty *jisync__tt_025C_1v80.lib; run jisync::views CELL*"
+
+test block-undrawn-cell {a cell of the library without its GDS names the draw call} -setup {
+    set dir [block_build]
+    file delete [file join $dir gds jisync__buf_2.gds]
+} -body {
+    jisync::block_inputs ringcount
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*needs the GDS of jisync__buf_2, and *jisync__buf_2.gds is missing or no GDS stream; run jisync::draw buf_2"
+
+# the flow's stages, through a stand-in of ORFS's Makefile in tests/cases/flow
+
+proc stand_in_flow {} {
+    set ::saved_flow [expr {[info exists ::env(FLOW_HOME)] ? $::env(FLOW_HOME) : ""}]
+    set ::env(FLOW_HOME) [file join $::cases flow]
+}
+
+proc restore_flow {} {
+    set ::env(FLOW_HOME) $::saved_flow
+    unset -nocomplain ::env(STAND_IN_FAIL)
+}
+
+test block-stages {each stage of the flow is printed as its first step starts, naming the log, and the log keeps every line} -setup {
+    set dir [block_build]
+    stand_in_flow
+} -body {
+    set written [jisync::block ringcount]
+    set log [jisync::read_lines [file join $dir block ringcount flow.log] "the flow's log"]
+    list [llength $written] [llength [lsearch -all $log "Running *.tcl, stage *"]] [llength [lsearch -all $log "Yosys stand-in running *"]]
+} -cleanup {
+    restore_flow
+    restore_build
+} -match glob -output [join [lmap {stage step} {synth 1_2_yosys floorplan 2_1_floorplan place 3_3_place_gp cts 4_1_cts route 5_2_route finish 6_report} {
+    string cat "jisync: block ringcount: $stage ($step), log */block/ringcount/flow.log\n"
+}] ""] -result {6 7 1}
+
+test block-stage-fails {a step that fails stops the block after its stage's line, and the error shows the log's last lines with the step's own error} -setup {
+    set dir [block_build]
+    stand_in_flow
+    set ::env(STAND_IN_FAIL) 3_3_place_gp
+} -body {
+    list [catch {jisync::block ringcount} message] [string match "*the flow for ringcount stopped; the last lines of *flow.log:*stand-in step 3_3_place_gp failed*" $message] \
+        [file exists [file join $dir block ringcount 6_final.gds]]
+} -cleanup {
+    restore_flow
+    restore_build
+} -match glob -output "jisync: block ringcount: synth *\njisync: block ringcount: floorplan *\njisync: block ringcount: place (3_3_place_gp), log *flow.log\n" -result {1 1 0}
+
+test block-flow-steps {the steps of a real ORFS log, as make echoes them} -body {
+    lmap line {
+        "/opt/orfs/flow/scripts/synth.sh /opt/orfs/flow/scripts/synth_canonicalize.tcl /w/build/block/ringcount/logs/jisync/ringcount/base/1_1_yosys_canonicalize.log"
+        "/opt/orfs/flow/scripts/flow.sh 2_1_floorplan floorplan"
+        "Running floorplan.tcl, stage 2_1_floorplan"
+        "cp /w/results/jisync/ringcount/base/2_4_floorplan_pdn.odb /w/results/jisync/ringcount/base/2_floorplan.odb"
+        "/opt/orfs/flow/scripts/flow.sh 6_report final_report"
+    } {
+        jisync::flow_step $line
+    }
+} -result {1_1_yosys_canonicalize 2_1_floorplan {} {} 6_report}
+
 test block-ring-in-rtl {the RTL writes 31 jisync__inv_1 of the ring by name} -body {
     set text [join [jisync::read_lines [file join $::jisync_root blocks ringcount ringcount.v] rtl] \n]
     llength [regexp -all -inline {jisync__inv_1 ring_inv[0-9][0-9] } $text]

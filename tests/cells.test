@@ -29,9 +29,9 @@ foreach {cell good bad message} $::limits {
     } -returnCodes error -match glob -result $message
 }
 
-test schematic-inv_1 {inv_1's schematic from its topology} -body {
+test schematic-inv_1 {inv_1's schematic from its topology, with the widths it was drawn at} -body {
     lrange [split [jisync::schematic_text inv_1 {mn 0.65 mp 1.0}] \n] 1 end-1
-} -result {{.subckt jisync__inv_1 A VGND VNB VPB VPWR Y} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15} {.ends jisync__inv_1}}
+} -result {{* widths mn 0.65 mp 1.0} {.subckt jisync__inv_1 A VGND VNB VPB VPWR Y} {XMN Y A VGND VNB sky130_fd_pr__nfet_01v8 w=0.65 l=0.15} {XMP Y A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15} {.ends jisync__inv_1}}
 
 test schematic-garbled {a topology device with missing fields fails} -body {
     jisync::schematic_text probe {n 0.36 nl 0.42 p 0.42 ph 0.42}

@@ -124,11 +124,12 @@ proc results_build {cell corner file text} {
     set ::saved_library $::jisync::library
     set ::jisync::library [lsearch -all -inline -not -glob $::jisync::library probe*]
     set build [fresh_build]
-    foreach dir {mag lef} {
+    foreach dir {mag lef views/cells} {
         set from [file join $::jisync_root build $dir]
         if {![file isdirectory $from]} {
             error "build/$dir is missing; run make library first"
         }
+        file mkdir [file dirname [file join $build $dir]]
         file copy $from [file join $build $dir]
     }
     file copy [file join $::measure_cases results] [file join $build measure]
@@ -341,7 +342,8 @@ test decks-save-destroy "every family saves only its measured vectors after each
 
 # Over one period with D toggling, the Liberty gives CLK's own rise and fall,
 # half of the CLK to Q arc's rise and fall (Q changes every period), half of
-# D's own rise and fall, and C V^2 / 2 of the load; with D steady only CLK's
+# D's own rise and fall with CLK low, when D toggles, and C V^2 / 2 of the
+# load; with D steady only CLK's
 # own. Both must match the bench's energy per clock, which counts every
 # edge once, within 5%; an arc that holds CLK's own energy as well is 18%
 # over.
@@ -352,8 +354,8 @@ test liberty-energy-sum "the Liberty's energies of one period match dfrtp_1's en
     set figures [jisync::cell_figures dfrtp_1 tt_025C_1v80]
     set vdd 1.8
     set load [lindex [dict get $figures loads] 2]
-    lassign [dict get $figures pin_energy CLK] clock_rise clock_fall
-    lassign [dict get $figures pin_energy D] data_rise data_fall
+    lassign [dict get $figures pin_energy CLK {}] clock_rise clock_fall
+    lassign [dict get $figures pin_energy D !CLK] data_rise data_fall
     set arc [lindex [dict get $figures arcs] 0]
     set own [expr {[lindex $clock_rise 0] + [lindex $clock_fall 0]}]
     set steady $own
@@ -415,3 +417,267 @@ test specify-from-liberty "every specify delay and constraint of the flops is th
     }
     set wrong
 } -result {}
+
+# energy booking
+
+# The figures of CELL at CORNER from the committed results, with FILE
+# rewritten by the command PATCH, which takes and returns the file's points
+proc patched_figures {cell corner file patch} {
+    set build [fresh_build]
+    file copy [file join $::measure_cases results] [file join $build measure]
+    set path [file join $build measure $cell $corner $file]
+    set lines [lrange [jisync::read_lines $path "the case results"] 0 0]
+    foreach point [{*}$patch [jisync::measured $cell $corner [file rootname $file]]] {
+        lappend lines [list $point]
+    }
+    jisync::write_file $path [join $lines \n]\n
+    return [jisync::cell_figures $cell $corner]
+}
+
+proc unpatched {points} {
+    return $points
+}
+
+proc booking_sums {} {
+    set sums [dict create]
+    foreach line [jisync::read_lines [file join $::measure_cases before_booking sums.txt] "the sums before the booking"] {
+        if {[string index $line 0] eq "#"} continue
+        dict set sums [lindex $line 0] [lindex $line 1] [lrange $line 2 end]
+    }
+    return $sums
+}
+
+# At inv_1's largest load (0.181 pF) and fastest input, the falling output
+# draws almost nothing from VPWR, so its internal energy is about minus
+# half of C V^2 (-294 fJ at 1.8 V); all of C V^2 on the rising edge gives
+# about zero there, and no half at all gives zero too.
+test booking-inv-fall "inv_1's falling energy at its largest load is minus C V^2 / 2 within 5%" -setup {
+    set figures [patched_figures inv_1 tt_025C_1v80 tables.txt unpatched]
+} -body {
+    set load [lindex [dict get $figures loads] end]
+    set fall [lindex [dict get [lindex [dict get $figures arcs] 0] fall_power] 0 end]
+    set hand [expr {-$load * 1.8 * 1.8 / 2.0}]
+    list [expr {abs($fall / $hand - 1) < 0.05}] [format %.3f $hand]
+} -cleanup {
+    restore_build
+} -result {1 -0.294}
+
+test booking-sum "rise plus fall energy of every output arc is that of the old booking within 1%" -body {
+    set wrong {}
+    dict for {cell arcs} [dict get [booking_sums] arc] {
+        lassign $arcs pin related before
+        set name [string map {jisync__ ""} $cell]
+        set build [fresh_build]
+        file copy [file join $::measure_cases results] [file join $build measure]
+        set figures [jisync::cell_figures $name tt_025C_1v80]
+        foreach arc [dict get $figures arcs] {
+            if {[dict get $arc related] ne $related} continue
+            foreach rise [dict get $arc rise_power] fall [dict get $arc fall_power] old $before {
+                foreach r $rise f $fall o $old {
+                    if {abs(($r + $f) / $o - 1) > 0.01} {
+                        lappend wrong "$cell from $related: [expr {$r + $f}] against $o"
+                    }
+                }
+            }
+        }
+    }
+    set wrong
+} -cleanup {
+    restore_build
+} -result {}
+
+test booking-energy-per-clock "energy per clock is the old datasheet's within 1%" -body {
+    set wrong {}
+    dict for {cell values} [dict get [booking_sums] clock] {
+        lassign $values steady toggling
+        set build [fresh_build]
+        file copy [file join $::measure_cases results] [file join $build measure]
+        set figures [jisync::cell_figures [string map {jisync__ ""} $cell] tt_025C_1v80]
+        foreach what {steady toggling} old [list $steady $toggling] {
+            set new [expr {1000 * [dict get $figures energy_per_clock $what]}]
+            if {abs($new / $old - 1) > 0.01} {
+                lappend wrong "$cell $what: $new fJ against $old"
+            }
+        }
+    }
+    set wrong
+} -cleanup {
+    restore_build
+} -result {}
+
+# the clear arc's energy
+
+# The clear arc's energy at the point I J by hand, in pJ, from the fourth
+# event of the reset tables and RESET_B's own falling energy at slew I
+proc clear_by_hand {figures point} {
+    set i [expr {int([dict get $point i])}]
+    set own [lindex [dict get $figures pin_energy RESET_B {}] 1 $i]
+    set leakage [dict values [dict get $figures leakage]]
+    set leak_watts [expr {[tcl::mathop::+ {*}$leakage] / [llength $leakage] * 1e-9}]
+    return [expr {(-[dict get $point q_e4] * 1.8 - $leak_watts * [dict get $point window] * 1e-9
+                   - [dict get $point load] * 1e-12 * 1.8 * 1.8 / 2.0) * 1e12 - $own}]
+}
+
+# the first point's fourth event made the most or the least costly of the
+# four, and the slowest or the fastest
+proc fourth_event {energy delay points} {
+    set first [lindex $points 0]
+    set values [lmap k {1 2 3} {dict get $first q_e$k}]
+    dict set first q_e4 [expr {$energy eq "most" ? 2 * [tcl::mathfunc::min {*}$values] : 0.5 * [tcl::mathfunc::max {*}$values]}]
+    set times [lmap k {1 2 3} {dict get $first d_e$k}]
+    dict set first d_e4 [expr {$delay eq "slowest" ? 1.1 * [tcl::mathfunc::max {*}$times] : 0.9 * [tcl::mathfunc::min {*}$times]}]
+    return [lreplace $points 0 0 $first]
+}
+
+foreach energy {most least} delay {fastest slowest} {
+    test clear-energy-$energy "the clear arc's energy is the fourth event's when it costs the $energy and is the $delay" -setup {
+        set figures [patched_figures dfrtp_1 tt_025C_1v80 reset_tables.txt [list fourth_event $energy $delay]]
+    } -body {
+        set point [lindex [jisync::measured dfrtp_1 tt_025C_1v80 reset_tables] 0]
+        set arc [lindex [dict get $figures arcs] 1]
+        set slowest [tcl::mathfunc::max {*}[lmap k {1 2 3 4} {dict get $point d_e$k}]]
+        list [dict get $arc related] [expr {abs([lindex [dict get $arc fall_power] 0 0] - [clear_by_hand $figures $point]) < 1e-9}] \
+            [expr {abs([lindex [dict get $arc cell_fall] 0 0] - $slowest * 1e9) < 1e-9}]
+    } -cleanup {
+        restore_build
+    } -result {RESET_B 1 1}
+}
+
+# RESET_B's own falling energy at the first slew set above and below the
+# fourth event's, so that an arc taken as the pin's less the event's, or
+# with the pin's added, shows
+proc clear_own {scale points} {
+    set out {}
+    foreach point $points {
+        if {[dict get $point slew] != 0.01} {
+            lappend out $point
+            continue
+        }
+        set field [lsearch -inline -glob [dict keys $point] energy:RESET_B:fall:*]
+        lappend out [dict replace $point $field [expr {$scale * [dict get $point $field]}]]
+    }
+    return $out
+}
+
+foreach scale {10 -10} order {above below} {
+    test clear-energy-own-$order "the clear arc's energy is less RESET_B's own when the pin's lies $order the event's" -setup {
+        set figures [patched_figures dfrtp_1 tt_025C_1v80 power.txt [list clear_own $scale]]
+    } -body {
+        set point [lindex [jisync::measured dfrtp_1 tt_025C_1v80 reset_tables] 0]
+        set arc [lindex [dict get $figures arcs] 1]
+        set own [lindex [dict get $figures pin_energy RESET_B {}] 1 0]
+        set event [expr {[clear_by_hand $figures $point] + $own}]
+        list [expr {$own > $event ? "above" : "below"}] \
+            [expr {abs([lindex [dict get $arc fall_power] 0 0] - [clear_by_hand $figures $point]) < 1e-9}]
+    } -cleanup {
+        restore_build
+    } -result [list $order 1]
+}
+
+# D's energy by clock state
+
+# PIN's level at time T in SCHEDULE, and whether it moves within [FROM, TO]
+proc schedule_level {schedule pin t} {
+    set level [dict get $schedule start $pin]
+    foreach edge [dict get $schedule edges $pin] {
+        if {[lindex $edge 0] > $t} break
+        set level [lindex $edge 1]
+    }
+    return $level
+}
+
+proc schedule_moves {schedule pin from to} {
+    foreach edge [dict get $schedule edges $pin] {
+        if {[lindex $edge 0] >= $from && [lindex $edge 0] < $to} {
+            return 1
+        }
+    }
+    return 0
+}
+
+test pin-energy-states "D's energy is measured once with CLK low and once with CLK high, CLK steady in each window" -body {
+    set subject [jisync::measure_subject dfrtp_1]
+    set schedule [jisync::power_schedule $subject 2.0 4.0]
+    set found {}
+    foreach window [dict get $schedule windows] {
+        lassign $window kind from to what edge when
+        if {$kind ne "pin" || $what ne "D"} continue
+        lappend found [list $when $edge [schedule_level $schedule clk $from] [schedule_moves $schedule clk $from $to]]
+    }
+    set found
+} -result {{!CLK rise 0 0} {!CLK fall 0 0} {CLK rise 1 0} {CLK fall 1 0}}
+
+test pin-energy-liberty "D's internal power in the Liberty has a group for each clock state" -setup {
+    set figures [patched_figures dfrtp_1 tt_025C_1v80 power.txt unpatched]
+} -body {
+    set lines [jisync::liberty_pin_figures $figures D input]
+    list [dict keys [dict get $figures pin_energy D]] [lsearch -all -inline -glob $lines "*when*"] \
+        [llength [lsearch -all -glob $lines "*internal_power*"]]
+} -cleanup {
+    restore_build
+} -result [list {!CLK CLK} [list "                when : \"!CLK\";" "                when : \"CLK\";"] 2]
+
+proc without_d_high {points} {
+    return [lmap point $points {
+        dict filter $point script {field value} {expr {![string match "*D@CLK:fall*" $field]}}
+    }]
+}
+
+test pin-energy-missing "a power result with D's rising energy with CLK high and not its falling one fails" -body {
+    patched_figures dfrtp_1 tt_025C_1v80 power.txt without_d_high
+} -cleanup {
+    restore_build
+} -returnCodes error -match glob -result "*no fall energy of D when CLK*"
+
+# leakage at the stated gmin
+
+# One state's leakage current of CELL at CORNER, in A, from the operating
+# point deck that measure writes, with its gmin replaced by GMIN
+proc leakage_at {cell corner state gmin} {
+    set subject [jisync::measure_subject $cell]
+    set netlist [file join $::jisync_root build extracted [dict get $subject subckt].spice]
+    if {![file readable $netlist]} {
+        error "$netlist is missing; run make library first"
+    }
+    set build [fresh_build]
+    file copy [file join $::measure_cases results] [file join $build measure]
+    set deck [jisync::power_family $subject $corner $netlist leakage]
+    set point [lindex [jisync::measured $cell $corner leakage_states] 0]
+    set k [lsearch -exact [dict get $deck states] $state]
+    if {$k < 0} {
+        error "$cell has no leakage state $state"
+    }
+    set text [dict get [jisync::leakage_op_deck $subject $corner $netlist [dict get $deck states] [dict get $deck nodes] $point $k] deck]
+    set text [string map [list "gmin=$::jisync::leakage_gmin" "gmin=$gmin"] $text]
+    if {[string first "gmin=$gmin" $text] < 0} {
+        error "the leakage deck sets no gmin"
+    }
+    set run [file join $build run_$gmin]
+    jisync::run_families [list [dict create name leakage folder $run deck $text points 1]] 1
+    restore_build
+    return [dict get [lindex [jisync::read_points [file join $run points.txt] leak 1] 0] leak]
+}
+
+proc relative_change {a b} {
+    return [expr {abs($a - $b) / abs($b)}]
+}
+
+test gmin-limit "a change of just over 1% is over the limit, either way round" -body {
+    list [expr {[relative_change 1.0102 1.0] > 0.01}] [expr {[relative_change 1.0 1.0102] > 0.01}] \
+        [expr {[relative_change 1.0099 1.0] > 0.01}]
+} -result {1 1 0}
+
+foreach cell {inv_1 dfrtp_1} state {!A !RESET_B&!CLK&!D&!Q} {
+    test gmin-$cell "one state of $cell moves by under 1% when gmin is a thousandth of the stated one" -body {
+        set stated [leakage_at $cell tt_025C_1v80 $state $::jisync::leakage_gmin]
+        set smaller [leakage_at $cell tt_025C_1v80 $state [expr {$::jisync::leakage_gmin / 1000.0}]]
+        expr {[relative_change $stated $smaller] < 0.01}
+    } -result 1
+}
+
+# ngspice's default gmin puts 1.8 pA beside inv_1's 0.11 pA with A low
+test gmin-default "at ngspice's default gmin, inv_1 with A low moves by more than 1%" -body {
+    set default [leakage_at inv_1 tt_025C_1v80 !A 1e-12]
+    set smaller [leakage_at inv_1 tt_025C_1v80 !A 1e-15]
+    expr {[relative_change $default $smaller] > 1.0}
+} -result 1

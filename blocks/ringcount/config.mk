@@ -18,7 +18,7 @@ export SYNTH_HIERARCHICAL = 0
 export JISYNC_DONT_TOUCH = ring_inv* ring_buf div_ff0 div_inv0 sync2 tie
 export JISYNC_DONT_TOUCH_NETS = ring_n*
 
-# Our Liberty has no delays yet, so there is no path to weigh, and placement
-# is driven by wire length alone. Timing-driven placement on the unbroken
-# loop did not finish.
+# Placement is driven by wire length alone. Timing-driven placement on the
+# ring's unbroken loop did not finish when it was tried, before the Liberty
+# had delays, and it has not been tried since.
 export GPL_TIMING_DRIVEN = 0

@@ -1,8 +1,7 @@
 # clock-tree synthesis only where a clock needs a tree and may have one
 #
-# ORFS's CTS step always calls clock_tree_synthesis, which sizes its buffers
-# from a max_capacitance that our Liberty does not state yet, and would
-# buffer every net it reaches from a clock, the ring's included. Here each
+# ORFS's CTS step always calls clock_tree_synthesis, which would buffer
+# every net it reaches from a clock, the ring's included. Here each
 # clock is judged by jisync::clock_tree_plan from its root net and that
 # net's loads, every decision goes to the log, and the call is replaced by a
 # note or narrowed to the nets that get a tree.

@@ -27,7 +27,7 @@ Both columns come from `jisync::measure` on the netlists that `signoff extract` 
 | A to output, slew, output falling | ps | 50.0 | 48.2 | 1.04 |
 | A to output, arc energy | fJ | 30.9 | 29.0 | 1.06 |
 | A capacitance | fF | 2.21 | 1.92 | 1.15 |
-| leakage, mean of states | nW | 0.0139 | 0.0139 | 1.00 |
+| leakage, mean of states | nW | 0.00423 | 0.00423 | 1.00 |
 
 The load is 12.6 fF.
 
@@ -42,19 +42,19 @@ The load is 12.6 fF.
 | CLK to output, arc energy | fJ | 43.3 | 39.9 | 1.09 |
 | RESET_B to output, delay, output falling | ps | 289 | 268 | 1.08 |
 | RESET_B to output, slew, output falling | ps | 81.3 | 75.7 | 1.07 |
-| RESET_B to output, arc energy | fJ | 30.4 | 27.6 | 1.10 |
+| RESET_B to output, arc energy | fJ | 9.34 | 6.67 | 1.40 |
 | D setup, rising | ps | 130 | 105 | 1.24 |
 | D setup, falling | ps | 316 | 225 | 1.40 |
 | D hold, rising | ps | -85.8 | -74.7 | 1.15 |
 | D hold, falling | ps | -110 | -126 | 0.88 |
 | RESET_B recovery, rising | ps | -335 | -227 | 1.48 |
 | RESET_B removal, rising | ps | 641 | 545 | 1.18 |
-| CLK capacitance | fF | 2.12 | 2.05 | 1.03 |
-| D capacitance | fF | 1.75 | 2.15 | 0.81 |
+| CLK capacitance | fF | 2.12 | 2.06 | 1.03 |
+| D capacitance | fF | 1.75 | 2.14 | 0.82 |
 | RESET_B capacitance | fF | 3.64 | 3.73 | 0.98 |
-| leakage, mean of states | nW | 0.337 | 0.0626 | 5.38 |
-| energy per clock, D steady | fJ | 49.3 | 43.4 | 1.14 |
-| energy per clock, D toggling | fJ | 107 | 96.3 | 1.11 |
+| leakage, mean of states | nW | 0.297 | 0.0175 | 17.00 |
+| energy per clock, D steady | fJ | 49.2 | 43.4 | 1.13 |
+| energy per clock, D toggling | fJ | 107 | 96.2 | 1.12 |
 
 The load is 9.35 fF.
 
@@ -68,7 +68,7 @@ The load is 9.35 fF.
 | A to output, slew, output falling | ps | 60.2 | 59.7 | 1.01 |
 | A to output, arc energy | fJ | 6.56 | 5.93 | 1.11 |
 | A capacitance | fF | 2.58 | 2.42 | 1.07 |
-| leakage, mean of states | nW | 0.00470 | 0.00470 | 1.00 |
+| leakage, mean of states | nW | 0.00146 | 0.00146 | 1.00 |
 
 The load is 9.52 fF.
 
@@ -83,19 +83,19 @@ The load is 9.52 fF.
 | CLK to output, arc energy | fJ | 40.6 | 39.9 | 1.02 |
 | RESET_B to output, delay, output falling | ps | 289 | 268 | 1.08 |
 | RESET_B to output, slew, output falling | ps | 81.3 | 75.7 | 1.07 |
-| RESET_B to output, arc energy | fJ | 86.2 | 27.6 | 3.12 |
+| RESET_B to output, arc energy | fJ | 57.1 | 6.67 | 8.56 |
 | D setup, rising | ps | 110 | 105 | 1.04 |
 | D setup, falling | ps | 281 | 225 | 1.25 |
 | D hold, rising | ps | -59.4 | -74.7 | 0.79 |
 | D hold, falling | ps | -84.2 | -126 | 0.67 |
 | RESET_B recovery, rising | ps | -352 | -227 | 1.56 |
 | RESET_B removal, rising | ps | 668 | 545 | 1.23 |
-| CLK capacitance | fF | 2.94 | 2.05 | 1.43 |
-| D capacitance | fF | 1.73 | 2.15 | 0.80 |
-| RESET_B capacitance | fF | 8.18 | 3.73 | 2.20 |
-| leakage, mean of states | nW | 0.697 | 0.0626 | 11.13 |
+| CLK capacitance | fF | 2.94 | 2.06 | 1.43 |
+| D capacitance | fF | 1.74 | 2.14 | 0.81 |
+| RESET_B capacitance | fF | 8.19 | 3.73 | 2.20 |
+| leakage, mean of states | nW | 0.623 | 0.0175 | 35.66 |
 | energy per clock, D steady | fJ | 95.4 | 43.4 | 2.20 |
-| energy per clock, D toggling | fJ | 200 | 96.3 | 2.08 |
+| energy per clock, D toggling | fJ | 200 | 96.2 | 2.08 |
 
 The load is 9.35 fF.
 
