@@ -1228,11 +1228,13 @@ proc jisync::cell_families {subject} {
     return [linsert $families end leakage_states]
 }
 
-# whether CELL's results at every one of CORNERS carry the key of its
-# extracted netlist, the corner and the bench code
-proc jisync::measured_on_netlist {cell corners} {
+# whether CELL's results at every one of CORNERS carry the key of NETLIST
+# (by default its extracted netlist), the corner and the bench code
+proc jisync::measured_on_netlist {cell corners {netlist ""}} {
     set subject [jisync::measure_subject $cell]
-    set netlist [jisync::measure_netlist $cell]
+    if {$netlist eq ""} {
+        set netlist [jisync::measure_netlist $cell]
+    }
     foreach corner $corners {
         set key [jisync::tau_key $netlist [dict get $subject subckt] $corner $subject]
         if {![jisync::key_matches [file join [jisync::measure_dir $cell $corner] netlist.key] $key]} {

@@ -736,10 +736,7 @@ proc jisync::spec_tau {cell netlist corner} {
 # Energy per clock with D toggling, in fJ, from the power family that
 # measure wrote on the same netlist
 proc jisync::spec_energy {cell netlist corner} {
-    set subject [jisync::measure_subject $cell]
-    set path [file join [jisync::measure_dir $cell $corner] netlist.key]
-    set key [jisync::tau_key $netlist [dict get $subject subckt] $corner $subject]
-    if {![jisync::key_matches $path $key]} {
+    if {![jisync::measured_on_netlist $cell [list $corner] $netlist]} {
         error "jisync: the energy of $cell at $corner was not measured on this netlist; run jisync::measure $cell first"
     }
     return [expr {1000 * [dict get [jisync::cell_figures $cell $corner] energy_per_clock toggling]}]

@@ -681,3 +681,27 @@ test gmin-default "at ngspice's default gmin, inv_1 with A low moves by more tha
     set smaller [leakage_at inv_1 tt_025C_1v80 !A 1e-15]
     expr {[relative_change $default $smaller] > 1.0}
 } -result 1
+
+# reuse of a kit cell's results by the key of its netlist
+
+test measured-on-netlist "a kit cell's results are reused only where every corner's key is that of its netlist" -setup {
+    set netlist [file join $::jisync_root build extracted sky130_fd_sc_hd__inv_1.spice]
+    if {![file readable $netlist]} {
+        error "$netlist is missing; run make library first"
+    }
+    set build [fresh_build]
+    set subject [jisync::measure_subject sky130_fd_sc_hd__inv_1]
+    foreach corner {tt_025C_1v80 ss_125C_1v60} {
+        jisync::write_file [file join $build measure sky130_fd_sc_hd__inv_1 $corner netlist.key] \
+            "[jisync::tau_key $netlist sky130_fd_sc_hd__inv_1 $corner $subject]\n"
+    }
+} -body {
+    set both [jisync::measured_on_netlist sky130_fd_sc_hd__inv_1 {tt_025C_1v80 ss_125C_1v60} $netlist]
+    jisync::write_file [file join $build measure sky130_fd_sc_hd__inv_1 ss_125C_1v60 netlist.key] "garbled\n"
+    set one [jisync::measured_on_netlist sky130_fd_sc_hd__inv_1 {tt_025C_1v80 ss_125C_1v60} $netlist]
+    set tt [jisync::measured_on_netlist sky130_fd_sc_hd__inv_1 {tt_025C_1v80} $netlist]
+    file delete [file join $build measure sky130_fd_sc_hd__inv_1 tt_025C_1v80 netlist.key]
+    list $both $one $tt [jisync::measured_on_netlist sky130_fd_sc_hd__inv_1 {tt_025C_1v80} $netlist]
+} -cleanup {
+    restore_build
+} -result {1 0 1 0}
