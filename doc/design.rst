@@ -95,18 +95,22 @@ the layout.
      -
    * - dfrtp_1
      - 22
-     - mn 0.52, mp 0.84, fb 0.36, lvt 0, smn 0.42, smp 0.64
-     - mn 1.36 (1.005 with lvt 1), mp 1.33, fb 1.02, smn 1.36, smp 0.99
+     - mn 1.36, mp 1.33, fb 1.02, fbp 0.655, lvt 0, smn 1.36, smp 0.99,
+       kn 0.68, kp 0.65
+     - mn 1.36 (1.005 with lvt 1), mp 1.33, fb 1.02, fbp 0.655, smn 1.36,
+       smp 0.99, kn 0.68, kp 0.65
    * - sync2rtp_1
-     - 40
+     - 41
      - as dfrtp_1, in both stages
      - as dfrtp_1
 
 The limits are the test cases of ``tests/cells.test``, one grid step
-either side of each. Each cell was also drawn at both ends of its range
-(the least widths, and the widest vectors above) and run through
-``signoff run signoff/jisync.toml --only drc,lvs,abutment,lef``, which
-passed. That run is not part of CI, which draws the committed vectors.
+either side of each, and for the flops of each least width too. Each cell
+was also drawn at both ends of its range (the least widths, and the
+widest vectors above) and run through ``signoff run signoff/jisync.toml
+--only drc,lvs,abutment,lef``, which passed. That run is not part of CI,
+which draws the committed vectors. The flops' widths are every name's
+widest, chosen by the study in section "Loop widths" below.
 
 conb_1 ties its outputs with a cross-coupled pair: HI, the pFET's drain,
 drives the nFET's gate, and LO, the nFET's drain, drives the pFET's gate,
@@ -146,22 +150,24 @@ the extracted netlist, where the constraint and tau benches will probe it.
      - inverter from m to mb, pfet_01v8 and nfet_01v8 (or nfet_01v8_lvt)
      - mn, mp
    * - master feedback
-     - clocked NAND of mb and RESET_B into m, on while CLK is high
-     - nFET stack fb, pFETs 0.42
+     - clocked NAND of mb and RESET_B into m, on while CLK is high, svt
+     - nFET stack fb, pFETs fbp (the RESET_B pFET 0.42)
    * - slave input
      - clocked inverter from m to s, on while CLK is high
      - 0.42
    * - slave pair
-     - NAND of s and RESET_B into sb, its s devices svt
-     - smn (both nFETs), smp
+     - NAND of s and RESET_B into sb, svt
+     - smn (both nFETs), smp (the RESET_B pFET 0.42)
    * - slave keeper
-     - clocked inverter from sb into s, on while CLK is low
-     - 0.42
+     - clocked inverter from sb into s, on while CLK is low, svt
+     - kn, kp
    * - output
      - inverter from sb to Q
      - 0.65 and 1.0
 
-Every pFET outside the two pairs is pfet_01v8_hvt. A low RESET_B holds sb
+Every device of the four loop gates (the master's inverter and feedback
+gate, the slave's NAND and keeper) is svt, the series clock and reset
+devices included, and every other pFET is pfet_01v8_hvt. A low RESET_B holds sb
 high, so Q goes low at once whatever the clock. While CLK is high the
 master's feedback also pulls m high, so that the slave input drives s
 low, the level the keeper holds once CLK falls. The slave takes its input
@@ -194,9 +200,10 @@ li1 and along the tracks between the diffusions on met1.
    * - T6 (2.21)
      - mb, and s in the slave
    * - T7 (2.55)
-     - clkp to the pFETs
+     - clkp to the pFETs (RESET_B's gate contacts sit on T7 on li1)
    * - T8 (2.89)
-     - gate contacts of D and RESET_B, and q1 into the second stage
+     - D's gate contact, RESET_B's li1 from its pin and contacts to its
+       vias, and q1 into the second stage
    * - T9 (3.23)
      - RESET_B
    * - T10 (3.57)
@@ -226,15 +233,17 @@ that crosses the whole row in each node's column, under every track.
 Where two diffusion rows of different widths meet at a contact, the wider
 one keeps 0.25 um past its own gate (poly.7) and 0.075 um from the next
 gate's poly (poly.4), so such a contact takes 0.48 um between its gates
-rather than 0.43 um. The wide svt pFET of a pair ends 0.325 um past its
-gate and meets the hvt diffusion beside it in a step, and the gate
-contact next to it (D's and RESET_B's on T8) keeps Magic's 0.235 um from
-that step.
+rather than 0.43 um. The wide svt pFETs of the master's inverter and the
+slave's NAND end 0.325 um past their gate and meet the diffusion beside
+them in a step, and the gate contact next to each (D's on T8, RESET_B's
+on T7) keeps Magic's 0.235 um from that step.
 
-The HVTP band of a flop has a hole over each svt pair. The hole keeps
-hvtp.4's 0.18 um round the svt gate, leaves a strip of 0.38 um at the top
-edge, and reaches down to y_well, so an svt pFET's diffusion ends at
-3.52 um. ``jisync::paint::hvtp_band`` refuses a hole that leaves less than
+The HVTP band of a flop has a hole over each run of svt gates: the
+master's inverter, its feedback gate, and the slave's keeper and NAND,
+three a stage. The hole keeps hvtp.4's 0.18 um round the svt gates,
+leaves a strip of 0.38 um at the top edge, and reaches down to y_well, so
+an svt pFET's diffusion ends at 3.52 um, 0.325 um lower than an hvt
+one's. ``jisync::paint::hvtp_band`` refuses a hole that leaves less than
 0.38 um of band at a cell side or between two holes: at 0.19 um, a strip
 of HVTP beside the tap cell's n-tap island fails hvtp.1 (finding 17 of the
 plan's review). With lvt 1, the pair's nFET is nfet_01v8_lvt under an LVTN box
@@ -259,32 +268,36 @@ flipped row's box 0.38 um away (lvtn.2). A first draw whose box reached
      - 25.02
      - 1.65
    * - jisync__sync2rtp_1
-     - 40
-     - 75.07
+     - 41
+     - 76.95
      - two sky130_fd_sc_hd__dfrtp_1
      - 50.05
-     - 1.50
+     - 1.54
 
 The specification's stretch row on dfrtp_1's area, 25.02 um2 or 13 of our
 sites, is not met. Our row is 1.5 times as tall, so the same sites cost
 1.5 times the area, and dfrtp_1 takes two sites more than the kit's flop,
-for the svt steps and the offset contacts above. A stage is 7.87 um from
-its first contact to its last and the clock buffer 0.98 um.
+for the svt steps and the offset contacts above. A stage is 8.03 um from
+its first contact to its last and the clock buffer 0.98 um. Drawing the
+feedback gate and the keeper in svt made the stage 0.16 um longer (section
+"The loops in svt"), which dfrtp_1's last site absorbed and sync2rtp_1
+paid with one site.
 ``jisync::cells::dfrtp_1::placement`` slides the buffer and the stages by the grid step until each pin's li1 reaches a
 pin grid point clear of other li1 and of the router's via at our met1,
 in the fewest sites.
 
 The width limits come from the same geometry (``widest``): an nFET's
 diffusion keeps nwell_ndiff under the well, fb's stack keeps
-pc_diff_space under clkp's contact on T4, an lvt pair's LVTN keeps 0.38 um
-under the HVTP band, and the pairs' pFETs keep 0.235 um over m's contact
-on T5 and s's on T6. ``tests/cells.test`` checks each one grid step either
-side. Both flops were drawn at the least vector, at the widest, at the
-widest and least with lvt 1, at two mixed vectors (wide pFETs with narrow
-nFETs, and the reverse) and at the user's ``{mn 0.52 mp 0.84 fb 0.36}``
-with the committed rest, and each time ``signoff run signoff/jisync.toml
---only drc,lvs,abutment,lef`` passed, on the drawing code of commit
-e881178. CI draws the committed vectors.
+pc_diff_space under clkp's contact on T4 and the keeper's nFETs under
+clkn's on T3, an lvt pair's LVTN keeps 0.38 um under the HVTP band, and
+the pFETs keep 0.235 um over the gate contact below them (m's on T5, s's
+on T6, clkp's and RESET_B's on T7). ``tests/cells.test`` checks each least
+and widest width one grid step either side. Both flops were drawn at the
+least vector, at the widest, at the widest and least with lvt 1, at two
+mixed vectors and at the user's ``{mn 0.52 mp 0.84 fb 0.36}`` with the
+committed rest, and each time ``signoff run signoff/jisync.toml --only
+drc,lvs,abutment,lef`` passed (section "The loops in svt"). CI draws the
+committed vectors.
 
 Magic wrote a cell's mask hints with only their first rectangle in some
 GDS writes of a session that had drawn other cells, depending on what
@@ -296,7 +309,418 @@ draws we tried.
 
 signoff's lvs check catches the two layout faults in tests/faults/, each
 a [[fault]] in signoff/jisync.toml: D and CLK swapped on dfrtp_1's pins,
-and the slave keeper's input gate cut from sb.
+and the slave keeper's input gate cut from sb. The second patch was made
+again for the drawing of the svt loops, since the lines round it moved.
+
+The loops in svt
+~~~~~~~~~~~~~~~~
+
+The first drawn flops had only the inverter of each loop in svt. The
+master's clocked feedback gate and the slave's keeper were hvt pFETs of
+0.42 um outside the vector, and at ss_125C_1v60 that hvt half set the
+master loop's gain, so our master resolved 4% slower than the kit's there.
+Every device of the four loop gates is now svt, the reset pFETs inside the
+feedback gate and the slave's NAND included, because an hvt device between
+two svt ones leaves 0.28 to 0.33 um between gate edges against the 0.36 um
+that hvtp.3 and hvtp.4 need. The feedback's pFETs (``fbp``) and the
+keeper's nFETs and pFETs (``kn``, ``kp``) joined the vector, and the reset
+pFETs keep the least width.
+
+Three things in the stage moved:
+
+* An hvt gate and the svt gate after it across a contact (P3 to P4 at m,
+  P8 to P9 at s) sit 0.51 um apart, so that the hole's edge keeps 0.18 um
+  from both. The svt row there is lower than the hvt one and the two
+  overlap by less than a cut needs, so the hvt row reaches 0.125 um past
+  the contact and holds the cuts, and the svt row runs under it to 0.075
+  um from the hvt gate.
+* RESET_B's gate contacts in the feedback gate and the slave's NAND moved
+  from T8 to T7, because a contact on T8 would come within 0.125 um of
+  the 0.42 um svt reset pFET's diffusion, where Magic asks 0.235 um. An
+  svt pFET's diffusion ends 0.325 um lower than an hvt one's. Each contact's
+  li1 rises to a via on T8, clear of clkp's met1 on T7, and the feedback
+  gate's also meets the pin's li1 on T8. The pad on T7 beside mb's on T6
+  takes 0.48 um between the two gates, where 0.43 um stood.
+* The cuts of the svt columns beside those contacts (x5, VPWR and sb) sit
+  at the top of the diffusion, one a column, so that their straps keep
+  0.17 um over RESET_B's li1 on T8.
+
+The stage grew by 0.16 um, to 8.03 um. dfrtp_1 stays at 22 sites and
+sync2rtp_1 takes 41, one more. Summing the capacitors of the extracted
+netlists by net, as for the first drawing, the wiring on m fell from
+2.28 fF to 2.11 fF and on mb from 1.68 fF to 1.50 fF (0.15 fF between
+them), and on s and sb from 1.39 and 1.99 fF to 1.22 and 1.85 fF, against
+1.28 and 1.16 fF on the kit flop's master nodes. Those counts were made
+once, on the netlists that ``signoff extract`` wrote for this change and
+for the drawing of 5d2d54e, at the committed vectors.
+
+The new names' widest values come from the drawing as the others' do:
+
+.. list-table::
+   :header-rows: 1
+
+   * - name
+     - widest (um)
+     - what stops it
+   * - fbp
+     - 0.655
+     - the row's end keeps Magic's 0.235 um (licon.9) from RESET_B's
+       contact on T7, measured from the corner 0.065 um to its side
+   * - kn
+     - 0.68
+     - the keeper's nFETs keep pc_diff_space under clkn's contact on T3
+   * - kp
+     - 0.65
+     - the keeper's pFETs keep 0.235 um over clkp's contact on T7
+
+Drawn one grid step past each limit with the check set aside, fb, kn, mp,
+kp, smp and fbp each gave Magic a new licon.9 or licon.14 error, and mn
+and smn stopped in the drawing's own n-well check. With lvt 1, mn's limit
+of 1.005 um is our reading of lvtn.9 (0.38 um from the LVTN box to the
+HVTP band). The box sits in the master inverter's hole, whose sides are
+flush with it, and both checkers passed mn at 1.1 um, so that limit holds
+with some room to spare.
+
+``study/loop_widths/signoff.sh`` draws every library cell with both flops
+at seven vectors (every name at its least and at its widest, each with lvt
+0 and 1, two mixes of wide and narrow, and the user's ``{mn 0.52 mp 0.84
+fb 0.36}`` over the committed rest) and runs ``signoff run
+signoff/jisync.toml --only drc,lvs,abutment,lef`` on each.
+study/loop_widths/signoff.md holds its last run, on the tree of this
+change, where every check passed at every vector.
+
+Loop widths
+~~~~~~~~~~~
+
+The committed widths come from a short study rather than from
+``jisync::tune``, which comes later. ``study/loop_widths/run.sh`` draws
+each vector of dfrtp_1 in ``study/loop_widths/vectors.tcl``, extracts it
+and runs the tau_ss family at both CI corners, whose loop estimate stands
+for each latch's tau, and ranks the vectors by the worst corner's loop
+tau_eff over the kit flop's from the same run. The eight vectors were
+written there with their reasons before any ran: the old widths with every
+loop device svt, the feedback gate at the netlist study's widths and at
+the drawing's widest, then the keeper, the slave's NAND and the master's
+inverter widened in turn, lvt on the master inverter, and every name at
+its widest.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vector
+     - changes
+     - tt_025C_1v80
+     - ss_125C_1v60
+   * - svt_draw
+     - fbp, kp, kn 0.42 (the old widths, svt)
+     - 0.666
+     - 0.582
+   * - fb_netlist
+     - fb 0.52, fbp 0.64
+     - 0.649
+     - 0.498
+   * - fb_wide
+     - fb 0.84, fbp 0.655
+     - 0.626
+     - 0.475
+   * - fb_keeper
+     - fb_wide, kn 0.52, kp 0.65
+     - 0.596
+     - 0.440
+   * - slave_gate
+     - fb_keeper, smn 0.64, smp 0.99
+     - 0.566
+     - 0.408
+   * - inverter_wide
+     - slave_gate, mn 0.84, mp 1.33
+     - 0.539
+     - 0.388
+   * - slave_gate_lvt
+     - slave_gate, lvt 1
+     - 0.524
+     - 0.384
+   * - all_widest
+     - every name at its widest
+     - 0.497
+     - 0.358
+
+The ratios are loop tau_eff over the kit flop's, from
+study/loop_widths/table.md. The run that chose took 1.1 minutes of wall
+time and 5.6 CPU minutes on 8 cores, and the table's own run, made again
+after the area limit went into ``loop.tcl``, gave the same rows in 1.5 and
+6.7 minutes. Every widening helped, at both corners, and the
+worst corner is tt_025C_1v80 for every vector: the svt loops gained most
+at the slow corner, where the kit's hvt loops are slowest. No vector
+showed the self-loading we looked for at the widest end. We take that to
+be because the wiring on the loop nodes stays as drawn while the devices
+grow. The full
+bench then ran on the two best (study/loop_widths/full.md, 3.8 minutes
+and 19.2 CPU minutes):
+
+.. list-table::
+   :header-rows: 1
+
+   * - vector
+     - corner
+     - tau_m (ps)
+     - tau_s (ps)
+     - tau_eff (ps)
+     - over kit
+   * - all_widest
+     - tt_025C_1v80
+     - 38.9
+     - 43.7
+     - 41.1
+     - 0.495
+   * - all_widest
+     - ss_125C_1v60
+     - 61.3
+     - 68.0
+     - 64.5
+     - 0.360
+   * - slave_gate_lvt
+     - tt_025C_1v80
+     - 38.7
+     - 49.0
+     - 43.2
+     - 0.520
+   * - slave_gate_lvt
+     - ss_125C_1v60
+     - 62.8
+     - 76.7
+     - 69.0
+     - 0.385
+
+Every vector has the area of the drawn dfrtp_1 of 5d2d54e, 22 sites,
+well inside the 14% that the study allows (``loop::area_ok`` ranks only
+those within it), so the least worst-corner ratio chose all_widest, and
+widths/ commits it for both flops.
+
+The study judges tau alone. The review of this change ran the power
+family at tt_025C_1v80 on each vector's netlist (finding 35 of
+doc/design_review.rst): energy per clock with D toggling grew from 107.3
+fJ on the drawing of 5d2d54e to 126.4 fJ at all_widest (+17.8%), against
+115.6 fJ for slave_gate_lvt (+7.7%) and 118.3 fJ for inverter_wide
+(+10.3%). That is more than the 14% which ``energy tt`` will allow a
+tuned vector over its draw, and we accept it here because the study's rule
+is tau within the area. ``jisync::tune`` starts from the committed widths
+and weighs energy from there. The review also drew the one vector that
+the eight left out, every name at its widest with lvt on the master's
+inverter (mn at its lvt limit of 1.005 um, finding 33). Its worst-corner
+ratio on the full bench was 0.467 against all_widest's 0.495, for 0.6%
+less energy and about 0.1 nW more leakage at ss_125C_1v60. The study's
+eight vectors were fixed before they ran, so that vector was not taken
+here. It is the lvt move that ``jisync::tune`` will try first from these
+widths, and that move must set mn to the lvt limit where mn is wider
+(finding 34), since the plan's move to 0.42 um only ever widens mn.
+
+Before and after
+~~~~~~~~~~~~~~~~
+
+Before is the drawing of 5d2d54e, as the ``make library`` run whose views
+e156d54 commits measured it. After is the ``make measure`` run of this
+change (15.5 minutes of wall time and 68.9 CPU minutes on 8 cores) and the
+views that ``jisync::views`` wrote from it, which this change commits. The
+kit flop's figures came out the same in both runs. For sync2rtp_1 the first stage is measured.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell, corner
+     - tau_m (ps), over kit
+     - tau_s (ps), over kit
+     - tau_eff (ps), over kit
+   * - dfrtp_1, tt_025C_1v80, before
+     - 60.6, 0.760
+     - 75.1, 0.864
+     - 67.1, 0.807
+   * - dfrtp_1, tt_025C_1v80, after
+     - 38.9, 0.488
+     - 43.7, 0.503
+     - 41.1, 0.495
+   * - dfrtp_1, ss_125C_1v60, before
+     - 161.2, 1.045
+     - 161.9, 0.757
+     - 161.5, 0.901
+   * - dfrtp_1, ss_125C_1v60, after
+     - 61.3, 0.398
+     - 68.0, 0.318
+     - 64.5, 0.360
+   * - sync2rtp_1, tt_025C_1v80, before
+     - 60.6, 0.760
+     - 77.1, 0.887
+     - 67.9, 0.817
+   * - sync2rtp_1, tt_025C_1v80, after
+     - 38.8, 0.487
+     - 44.9, 0.517
+     - 41.6, 0.501
+   * - sync2rtp_1, ss_125C_1v60, before
+     - 161.3, 1.046
+     - 165.7, 0.775
+     - 163.5, 0.912
+   * - sync2rtp_1, ss_125C_1v60, after
+     - 61.3, 0.398
+     - 69.8, 0.326
+     - 65.3, 0.364
+   * - kit flop, tt_025C_1v80
+     - 79.7
+     - 86.9
+     - 83.1
+   * - kit flop, ss_125C_1v60
+     - 154.2
+     - 213.9
+     - 179.2
+
+At ss_n40C_1v60, ``make corners`` on the same tree (19.7 minutes of wall
+time and 46.4 CPU minutes, at low priority beside other runs on 8 cores)
+gave dfrtp_1's master a loop estimate of 361 ps and its slave 379 ps,
+against 2720 and 2321 ps before, and sync2rtp_1's first stage 361 and
+388 ps against 2719 and 2377 ps. Every latch now gives a fit there: tau_m
+358 ps and tau_s 382 ps for dfrtp_1, a tau_eff of 370 ps, 0.10 of the kit
+flop's 3785 ps (doc/datasheet_corners.md). Before, the masters gave none.
+
+The master's time constant fell to 0.64 of its old value at tt_025C_1v80
+and to 0.38 at ss_125C_1v60, where the hvt feedback gate had set it. The
+slave's fell to 0.58 and 0.42. The spec rows dfrtp_tau_vs_kit and
+sync2_tau_vs_kit (tau_eff over the kit flop's, at most 1.0) pass at both
+corners, and so does the stretch row sync2_tau_goal (at most 0.6).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure, dfrtp_1
+     - tt_025C_1v80 before
+     - after
+     - ss_125C_1v60 before
+     - after
+     - kit, tt and ss
+   * - CLK to Q rising (ps)
+     - 528
+     - 529
+     - 883
+     - 866
+     - 419, 675
+   * - CLK to Q falling (ps)
+     - 445
+     - 475
+     - 688
+     - 742
+     - 443, 726
+   * - D setup, rising (ps)
+     - 130
+     - 172
+     - 217
+     - 272
+     - 105, 188
+   * - D setup, falling (ps)
+     - 316
+     - 363
+     - 479
+     - 559
+     - 225, 269
+   * - energy per clock, D steady (fJ)
+     - 49.2
+     - 51.6
+     - 39.2
+     - 41.2
+     - 43.4, 34.5
+   * - energy per clock, D toggling (fJ)
+     - 107
+     - 126
+     - 85.7
+     - 102
+     - 96.2, 76.6
+   * - leakage, mean of the states (nW)
+     - 0.297
+     - 0.582
+     - 5.42
+     - 10.7
+     - 0.0175, 0.137
+
+Delays and setup are at the middle point of the tables, as in
+doc/datasheet.md. sync2rtp_1 went from 200 to 239 fJ a clock with D
+toggling at tt_025C_1v80, 2.48 times one kit flop against the stretch
+goal's 2.0, and its area from 40 to 41 sites (76.95 um2, 1.54 times two
+kit flops). dfrtp_1 keeps its 22 sites (41.29 um2, 1.65 times the kit
+flop's). The wider loops cost 18% more energy a clock with D toggling,
+about 45 ps of setup at tt_025C_1v80 and 55 to 80 ps at ss_125C_1v60, and
+30 ps more CLK to Q falling at tt_025C_1v80 and 54 ps at ss_125C_1v60.
+RESET_B's capacitance grew from 3.64 to 5.42 fF on dfrtp_1 and from 8.19
+to 11.8 fF on sync2rtp_1, 3.15 times the kit flop's, because the
+feedback stack's reset nFET takes fb's width and the slave NAND's takes
+smn's.
+
+Leakage doubled. At ss_125C_1v60 each state of dfrtp_1 draws:
+
+.. list-table::
+   :header-rows: 1
+
+   * - state
+     - before (nW)
+     - after (nW)
+     - kit (nW)
+   * - !RESET_B & !CLK & !D & !Q
+     - 6.77
+     - 12.2
+     - 0.124
+   * - !RESET_B & !CLK & D & !Q
+     - 0.130
+     - 7.77
+     - 0.133
+   * - !RESET_B & CLK & D & !Q
+     - 6.77
+     - 9.75
+     - 0.137
+   * - !RESET_B & CLK & !D & !Q
+     - 6.77
+     - 9.75
+     - 0.135
+   * - RESET_B & !CLK & !D & !Q
+     - 6.77
+     - 12.2
+     - 0.124
+   * - RESET_B & !CLK & D & !Q
+     - 0.130
+     - 4.25
+     - 0.133
+   * - RESET_B & CLK & !D & !Q
+     - 6.77
+     - 9.77
+     - 0.135
+   * - RESET_B & CLK & D & !Q
+     - 6.77
+     - 9.77
+     - 0.137
+   * - RESET_B & !CLK & D & Q
+     - 4.38
+     - 9.81
+     - 0.139
+   * - RESET_B & !CLK & !D & Q
+     - 11.0
+     - 17.7
+     - 0.135
+   * - RESET_B & CLK & D & Q
+     - 4.40
+     - 12.6
+     - 0.158
+   * - RESET_B & CLK & !D & Q
+     - 4.40
+     - 12.6
+     - 0.160
+
+Before, the two states with D high and Q low drew 0.13 nW, as the kit's
+do. Now no state draws less than 4.25 nW. The review of this change
+traced it with single devices held off at ss_125C_1v60 and 1.6 V (finding
+36): an off pfet_01v8 draws 0.42 nA at 0.42 um, 2.74 nA at 0.65 um,
+5.0 nA at 0.99 um and 5.5 nA at 1.33 um, where an hvt pFET draws 2.9 pA
+and an svt nFET 7.7 pA a um. The keeper's pFET P10 at kp 0.65 um alone
+gives the 4.25 nW of the lowest state, and MP, P12 and P11 together give
+17.6 nW against the 17.7 nW of the highest. Leakage therefore follows mp,
+smp and kp, and the model's bins make a 0.65 um pFET leak 6.5 times a
+0.42 um one. The datasheet gives leakage at tt_025C_1v80, where ours is
+33 times the kit flop's; at ss_125C_1v60 it is 78 times, which the
+Liberty of that corner carries. Leakage is the price of these widths, and
+the tuning limits will have to weigh it.
 
 Platform and the routed block
 -----------------------------
@@ -866,33 +1290,37 @@ review's inv_1 stage, 31% slower than the kit's tables, was therefore the
 difference between our extraction and the kit's tables, not between the
 cells.
 
-dfrtp_1 is slower than the kit's flop where its pair sits. CLK to Q rising
-takes 528 ps against 419 ps, because Q rises when sb falls, through the
-slave NAND's two series nFETs of smn (0.42 um) with the output stage as
-their load. Q falling is level (445 against 443 ps). Setup of a falling D is 316 ps
-against 225 ps and removal 641 against 545 ps, at the middle of the
-tables. The master's reset is a clocked NAND that must pull m up against
-the pair, through a 0.42 um hvt pFET, so removal is long and grows to
-1.5 ns at ss_125C_1v60 with 1.5 ns slews. Energy per clock is 1.11 to 1.14
-times the kit flop's.
+dfrtp_1 is slower than the kit's flop where its loops sit. The figures
+here are from the run of section "Before and after", at the middle of
+the tables. CLK to Q rising takes 529 ps against 419 ps, and Q falling
+475 against 443 ps. CLK to Q rising stayed at 528 to 529 ps while the
+slave NAND's series nFETs grew from 0.42 to 1.36 um, so they are not what
+holds it back. The review took the slave input's 0.42 um hvt pFETs (P7
+and P8), which charge s, for the likelier cause, a reading we have not
+run. Setup of a falling D is 363 ps against 225 ps. The input now
+drives the master inverter's 2.7 um of gate on m, which we take to be
+most of the 47 ps it grew with the svt loops. Removal is 600
+against 545 ps. Energy per clock is 1.19 times the kit flop's with D
+steady and 1.31 times with D toggling, and the CLK to Q arc's energy 1.49
+times, because every clocked device of the loops is now 0.65 um or wider.
 
-Leakage is where the svt pair costs most. Whenever m is high, the pair's
-0.84 um pfet_01v8 leaks from VPWR into mb: 210 pA of the 238 pA that the
-flop drew in its reset state at tt_025C_1v80 at ngspice's default gmin,
-and 217 pA in all at the gmin of 1e-18 S. gmin hid the gap. With it at
-the default, the mean of the states was 5.4 times the kit flop's at
-tt_025C_1v80 (0.337 against 0.063 nW). At 1e-18 S it is 17 times
-(0.297 against 0.0175 nW), because most of the kit flop's figure was
-gmin. At ss_125C_1v60 the states with m high draw 6.8 nW against 0.12 to
-0.16 nW for the kit's flop, and the means are 5.42 against 0.137 nW.
-These are the figures of the run whose views the commit after 0598f38
-holds. The tuning limits will have to weigh this.
+Leakage is where the svt loops cost most. At tt_025C_1v80 the mean of the
+states is 33 times the kit flop's (0.582 against 0.0175 nW), and at
+ss_125C_1v60 10.7 against 0.137 nW. With only the pairs svt it was 17
+times at tt_025C_1v80 (0.297 nW), and there the pair's 0.84 um pfet_01v8
+leaked from VPWR into mb whenever m was high: 210 pA of the 238 pA that
+the flop drew in its reset state at ngspice's default gmin, and 217 pA in
+all at the gmin of 1e-18 S. gmin had hidden the gap. At the default, the
+mean of the states was 5.4 times the kit flop's (0.337 against 0.063 nW),
+because most of the kit flop's figure was gmin. The tuning limits will
+have to weigh leakage.
 
-The clear arc's energy at the middle point is 9.3 fJ against the kit
-flop's 6.7 fJ in the same run, from RESET_B falling with CLK and D low,
-less RESET_B's own. Before, it was 30.4 against 27.6 fJ, from the
-slowest state and with RESET_B's own energy kept in. sync2rtp_1 resets two
-stages, and its arc takes 57.1 fJ.
+The clear arc's energy at the middle point is 20.4 fJ against the kit
+flop's 6.7 fJ, from RESET_B falling with CLK and D low, less RESET_B's
+own. With only the pairs svt it was 9.3 fJ in the run whose views the
+commit after 0598f38 holds, and before the booking of that commit 30.4
+against 27.6 fJ, from the slowest state and with RESET_B's own energy kept
+in.
 
 Resolution
 ~~~~~~~~~~
@@ -1029,20 +1457,20 @@ from the power family, under the same key.
      - tau_eff over kit
    * - jisync__dfrtp_1
      - tt_025C_1v80
-     - 60.6
-     - 75.1
-     - 67.1
-     - 62.9
-     - 62.3
-     - 0.81
+     - 38.9
+     - 43.7
+     - 41.1
+     - 40.6
+     - 39.8
+     - 0.49
    * - jisync__sync2rtp_1
      - tt_025C_1v80
-     - 60.6
-     - 77.1
-     - 67.9
-     - 62.8
-     - 62.3
-     - 0.82
+     - 38.8
+     - 44.9
+     - 41.6
+     - 40.7
+     - 39.8
+     - 0.50
    * - sky130_fd_sc_hd__dfrtp_1
      - tt_025C_1v80
      - 79.7
@@ -1053,20 +1481,20 @@ from the power family, under the same key.
      - 1
    * - jisync__dfrtp_1
      - ss_125C_1v60
-     - 161
-     - 162
-     - 162
-     - 170
-     - 166
-     - 0.90
+     - 61.3
+     - 68.0
+     - 64.5
+     - 64.9
+     - 62.4
+     - 0.36
    * - jisync__sync2rtp_1
      - ss_125C_1v60
-     - 161
-     - 166
-     - 163
-     - 170
-     - 166
-     - 0.91
+     - 61.3
+     - 69.8
+     - 65.3
+     - 64.9
+     - 62.4
+     - 0.36
    * - sky130_fd_sc_hd__dfrtp_1
      - ss_125C_1v60
      - 154
@@ -1076,15 +1504,15 @@ from the power family, under the same key.
      - 159
      - 1
 
-These figures come from the ``make library`` run whose views commit
-aa68e0d holds, where the tau families took 960 runs and 2022 CPU seconds
-of the measure stage's 4984 on 8 cores.
+These figures come from the ``make measure`` run whose views the change
+that drew the loops in svt commits (section "Before and after"). The fit windows of our latches now run over the
+whole tail, from 3.16 ps to 1e-4 ps, with an rms of 0.44 to 0.56 ps.
 
-Our master resolves a quarter faster than the kit's at tt_025C_1v80 but
-4% slower at ss_125C_1v60, where its hvt feedback gate sets the loop's
-gain. Our slave is faster at both, most of all at ss_125C_1v60, where the
-kit's slave NAND and keeper are hvt and ours has an svt pair, so tau_eff
-stays under the kit flop's at both corners.
+Our master and slave both resolve in about half the kit flop's time at
+tt_025C_1v80 and about a third of it at ss_125C_1v60, where the kit's
+hvt loops slow most. Before the loops were svt our master was 4% slower
+than the kit's at ss_125C_1v60, where its hvt feedback gate set the loop's
+gain (section "Before and after").
 
 For sync2rtp_1, ``jisync::wrong_q_check`` runs the master's bench with
 the clock falling and rising once more, at data edges 3 ps before and
@@ -1145,6 +1573,15 @@ against a 15.1 ps setup). Q must be wrong a period later for a data edge
 a few ps past the balance point that the tau bench's bisection finds,
 which the section on resolution above describes.
 
+With the loops in svt, the check fails by a hair at tt_025C_1v80: run
+again at q1, sync2rtp_1's stated hold of a falling D (-0.1121 ns) pushes
+out by 10.002%, where the constraint bench's bisection had passed the same
+point. The probe runs the constraint bench's own deck at two fixed points
+rather than in the search, so we take the two to part by solver noise at
+the limit, which the check allows nothing for.
+The stated constraint holds to the bisection's 0.5 ps. The case stays in
+``tests/measure.test`` and stands in signoff/pending as a miss.
+
 The slave in the score
 ~~~~~~~~~~~~~~~~~~~~~~
 
@@ -1183,15 +1620,16 @@ cold tail resolves 20 to 30 times later than the typical one, and the
 budget counts that simulated time. Its figures go into
 doc/datasheet_corners.md through ``make corners``, which fails after
 writing the page when a register's tau_eff over the kit flop's passes the
-limit of its binding ``tau_vs_kit`` row, or cannot be found. It fails
-now: both latches of the kit flop and the slaves of ours give fits at
-ss_n40C_1v60 (the kit's tau_eff is 3785 ps, our slaves' tau 2320 and
-2348 ps), but the masters of dfrtp_1 and sync2rtp_1 do not. Their tails
-still bend where the split of the sides starts to move, near 0.07 ps, so
-the window spans 0.625 of a decade, and only tau_ss (2585 ps) and the
-loop estimate (2720 ps) stand for them. The run of ``make corners`` on
-commit aa68e0d took 1049 CPU seconds for dfrtp_1, 967 for the kit flop
-and 2041 for sync2rtp_1, with six processes on 8 cores.
+limit of its binding ``tau_vs_kit`` row, or cannot be found. With the
+loops in svt it passes: every latch of both registers and of the kit flop
+gives a fit at ss_n40C_1v60, and tau_eff over the kit flop's is 0.10 for
+both registers (370 and 373 ps against 3785 ps). Before, with hvt
+feedback gates, the masters of dfrtp_1 and sync2rtp_1 gave none. Their
+tails still bent where the split of the sides starts to move, near
+0.07 ps, and only tau_ss (2585 ps) and the loop estimate (2720 ps) stood
+for them. The run of ``make corners`` on the tree of the svt loops took
+46.4 CPU minutes for both registers and the kit flop, at low priority
+beside other runs on 8 cores.
 
 Freshness of the other corners
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~

@@ -493,7 +493,7 @@ built names the issue that carries it.
      - With the feedback and keeper pFETs svt and the reset and input pFETs beside them hvt, the gaps between gate edges are 0.28 to 0.33 um, against 0.36 um for hvtp.3 and hvtp.4, and an lvt feedback stack would break lvtn.3 and lvtn.2.
      - high
      - Every device of the four loop gates is svt, the reset pFET in the feedback gate included, one hole a run of svt gates, and lvt stays on ``mn`` alone.
-     - The loops' issue (svt loops redrawn): signoff drc and abutment at the least and widest vectors with lvt 0 and 1. Not drawn yet.
+     - ``study/loop_widths/signoff.sh``: signoff's drc, lvs, abutment and lef on both flops at the least and widest vectors with lvt 0 and 1, two mixes and the user's call (study/loop_widths/signoff.md); tests/flops.test, flop-hvtp-holes.
    * - 23
      - ``energy tt`` as no larger than the draw's rejects every widening of ``fb``, ``fbp``, ``kn`` and ``kp``, which each hold a clocked device.
      - high
@@ -508,7 +508,7 @@ built names the issue that carries it.
      - lvt over the feedback stack needs ``fb`` at 0.42 um, so the lvt move was always rejected, and a committed vector with lvt 1 made the user's call with ``fb 0.36`` fail.
      - medium
      - lvt stays on the nFET of the master's inverter.
-     - The loops' issue (the user's call over a committed vector with lvt 1) and the tune issue (the lvt move). Not built yet.
+     - tests/vector.test, draw-over-committed-lvt (the user's call over a committed vector with lvt 1, tests/cases/widths_lvt1). The lvt move comes with the tune issue and is not built yet.
    * - 26
      - The tune budget treated every corner alike, where the cold corner resolves 20 to 30 times later and sync2rtp_1 costs three times dfrtp_1.
      - medium
@@ -523,7 +523,7 @@ built names the issue that carries it.
      - At ss_n40C_1v60 a D source that switched again within the window scattered the tail by a factor of three.
      - medium
      - D is held from its edge to the end of the window at every corner, and the window follows the corner's tau_ss.
-     - ``make corners`` with dfrtp_1, outside CI; its masters give no fit there and the corner stands in signoff/pending.
+     - ``make corners`` with dfrtp_1, outside CI. Since the loops are svt, every latch gives a fit there; the corner stands in signoff/pending until ``jisync::tune`` takes it as a tuning corner.
    * - 29
      - Leakage ran at ngspice's default gmin of 1e-12 S, whose 1.8 pA a junction decided several states (inv_1 with A low read 1.914 pA, of which 1.800 pA was gmin).
      - medium
@@ -551,3 +551,75 @@ as ours in ngspice, so that difference lies between the models and the
 kit's Liberty, not in our benches. The reviewer did not get to the
 small-signal estimate with series stacks, or to dfrtp_mh_1 beyond its
 width caps.
+
+Review of the svt loops
+-----------------------
+
+One reviewer with no part in the drawing read the redrawn stage and its
+limits (``tcl/cells/dfrtp_1.tcl``), the widths, the schematics, LEF,
+Liberty, Verilog and datasheet written from them, the design notes from
+"Cells" to "Resolution", study/loop_widths and the changed tests. The
+reviewer recomputed the limits and placements, summed the extracted
+capacitors by net, drew fbp, kn and kp one grid step past their limits,
+ran the study's scripts with three more vectors and the full bench on
+one, the power family at tt_025C_1v80 on every vector's netlist, and
+single devices held off at ss_125C_1v60. No loop device is left hvt, and
+no hole breaks hvtp.1 to hvtp.4 at any vector the stage can hold. The
+reviewer did not get to the setup, hold and leakage states of an lvt
+vector, the clock buffer's share of the setup growth, R and C extraction,
+sync2rtp_1's second stage or the CI budget.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 33
+     - The study's eight vectors left out every name at its widest with lvt on the master's inverter (mn 1.005 um), which gave a worst-corner tau_eff of 0.467 of the kit's on the full bench against all_widest's 0.495, and 296 against 361 ps for the master's loop estimate at ss_n40C_1v60.
+     - medium
+     - None in this change: the eight were fixed before they ran, and the choice keeps to them. doc/design.rst, "Loop widths", gives the figure, and the lvt move is the first that ``jisync::tune`` will try from the committed widths.
+     - The tune issue. The review's runs in its own folder; study/loop_widths/signoff.md signs the vector off in layout (widest_lvt).
+   * - 34
+     - The committed mn of 1.36 um is past the lvt pair's limit of 1.005 um, so ``draw dfrtp_1 -w {lvt 1}`` fails, and the plan's lvt move, which raises mn to 0.42 um, would be refused at every step.
+     - medium
+     - The draw's refusal is right and tested. The lvt move must set mn to the lvt limit where mn is wider, which doc/design.rst states for the tune issue.
+     - tests/vector.test, draw-lvt-committed-wide. A tune test of the lvt move from the committed widths, with the tune issue. Not built yet.
+   * - 35
+     - The study ranked tau alone: all_widest raised energy per clock with D toggling at tt_025C_1v80 by 17.8% over the drawing of 5d2d54e, past the 14% that ``energy tt`` will allow a tuned vector, and sync2rtp_1 to 2.48 kit flops against the stretch row's 2.0.
+     - medium
+     - The notes state the growth and that the study's rule accepts it. ``jisync::tune`` weighs energy from the committed widths.
+     - doc/design.rst, "Loop widths" and "Before and after", from the review's power runs and the ``make library`` run of this change; signoff's sync2_energy_goal prints the stretch row.
+   * - 36
+     - The notes said the leakage was not traced. Single devices held off give it: P10 at kp 0.65 um alone gives the lowest state's 4.25 nW at ss_125C_1v60, and MP, P12 and P11 the highest's 17.7 nW. The datasheet prints leakage at tt_025C_1v80 only, where ss_125C_1v60 is 78 times the kit flop's.
+     - medium
+     - The tracing is in doc/design.rst, "Before and after". Narrower kp, mp and smp under a leakage limit are for the tune issue, and leakage at ss_125C_1v60 stays in that corner's Liberty, not the datasheet, in this change.
+     - The review's device runs. The tune issue's limits. Not built yet.
+   * - 37
+     - Figures and a cause in the notes were off: CLK to Q falling grew 54 ps at ss_125C_1v60, not only the 30 ps of tt_025C_1v80; RESET_B's capacitance rose to 5.42 and 11.8 fF and was not stated; and CLK to Q rising was put on the slave NAND's series nFETs, which tripled while it stayed at 529 ps.
+     - low
+     - Mended in doc/design.rst. The cause of the slow rising edge is given as the review's reading (P7 and P8, which charge s), not run.
+     - doc/design.rst, "Before and after" and "Against the kit", against doc/datasheet.md.
+   * - 38
+     - The first-stage check runs the stated constraint again and allows no push-out past 10%. A bisection to 0.5 ps leaves its figure at the boundary, so solver noise can fail it at any corner, as sync2rtp_1's hold at tt_025C_1v80 does by 0.002%.
+     - medium
+     - None in this change. Moving the probe by the bisection's step would ease a gate, so the case stays in as a listed miss and the check is left as it is.
+     - signoff/pending, miss:test:first-stage-sync2rtp_1-tt_025C_1v80; tests/measure.test.
+   * - 39
+     - CI draws only the committed vector, every name's widest, so the narrow rows at C5, C10, C3 and C8 and the hole test ran only outside CI.
+     - low
+     - The hole test now runs over every vector of study/loop_widths/signoff_vectors.tcl on both flops, with the stand-in for Magic. The one-step-past DRC stays a one-off run, recorded in the notes.
+     - tests/flops.test, flop-hvtp-holes-CELL-VECTOR; study/loop_widths/signoff.sh.
+   * - 40
+     - dfrtp_1 now meets dfrtp_mh_1's stretch row (0.495 against 0.5) with every name at the stage's widest, so a larger vector on the same stage cannot set dfrtp_mh_1 apart.
+     - low
+     - None in this change: dfrtp_mh_1 needs wider columns or a second finger, which its own issue must plan.
+     - signoff/pending, todo:cell:dfrtp_mh_1.
+   * - 41
+     - The study's area limit was applied by hand, and its ranking would have named a vector over the limit.
+     - low
+     - ``loop::area_ok`` keeps a vector out of the ranking past 14% over 22 sites.
+     - tests/loop_widths.test, loop-area-at, loop-area-past, loop-area-garbled.

@@ -10,13 +10,6 @@ set ::limits {
     buf_2  {mn1 0.42 mp1 0.64 mn2 0.65 mp2 1.305} {mn1 0.42 mp1 0.64 mn2 0.65 mp2 1.310} {*c3p rail strap*}
     buf_2  {mn1 0.65 mp1 0.64 mn2 0.65 mp2 1.0}   {mn1 0.655 mp1 0.64 mn2 0.65 mp2 1.0}  {*mn1 <= mn2*}
     buf_2  {mn1 0.42 mp1 1.0 mn2 0.65 mp2 1.0}    {mn1 0.42 mp1 1.005 mn2 0.65 mp2 1.0}  {*mp1 <= mp2*}
-    dfrtp_1 {mn 1.36 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.64}  {mn 1.365 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.64}  {*mn = 1.365 um is too wide*reaches the n-well*}
-    dfrtp_1 {mn 1.005 mp 0.84 fb 0.36 lvt 1 smn 0.42 smp 0.64} {mn 1.01 mp 0.84 fb 0.36 lvt 1 smn 0.42 smp 0.64}  {*mn = 1.010 um is too wide*LVTN*}
-    dfrtp_1 {mn 0.52 mp 1.33 fb 0.36 lvt 0 smn 0.42 smp 0.64}  {mn 0.52 mp 1.335 fb 0.36 lvt 0 smn 0.42 smp 0.64}  {*mp = 1.335 um is too wide*T5*}
-    dfrtp_1 {mn 0.52 mp 0.84 fb 1.02 lvt 0 smn 0.42 smp 0.64}  {mn 0.52 mp 0.84 fb 1.025 lvt 0 smn 0.42 smp 0.64}  {*fb = 1.025 um is too wide*T4*}
-    dfrtp_1 {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 1.36 smp 0.64}  {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 1.365 smp 0.64}  {*smn = 1.365 um is too wide*}
-    dfrtp_1 {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.99}  {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.995}  {*smp = 0.995 um is too wide*T6*}
-    sync2rtp_1 {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.99} {mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.995} {*smp = 0.995 um is too wide*}
 }
 set i 0
 foreach {cell good bad message} $::limits {
@@ -28,6 +21,46 @@ foreach {cell good bad message} $::limits {
         jisync::check_vector $cell $bad
     } -returnCodes error -match glob -result $message
 }
+
+# Each width of the flops at its least and widest, and one grid step past
+# either, from the committed vector; the widest are where the drawing runs
+# out of room
+set ::flop_base {mn 0.520 mp 0.840 fb 0.360 fbp 0.420 lvt 0 smn 0.420 smp 0.640 kn 0.420 kp 0.420}
+set ::flop_limits {
+    mn  0.36 1.36  {its diffusion reaches the n-well}
+    mp  0.42 1.33  {the pair's pFET reaches m's gate contact on T5}
+    fb  0.36 1.02  {the feedback stack reaches the clkp contact on T4}
+    fbp 0.42 0.655 {the feedback's pFETs reach RESET_B's gate contact on T7}
+    smn 0.36 1.36  {its diffusion reaches the n-well}
+    smp 0.42 0.99  {the slave pair's pFET reaches s's gate contact on T6}
+    kn  0.36 0.68  {the keeper's nFETs reach the clkn contact on T3}
+    kp  0.42 0.65  {the keeper's pFETs reach the clkp contact on T7}
+}
+
+foreach cell {dfrtp_1 sync2rtp_1} {
+    foreach {key least most why} $::flop_limits {
+        test limit-$cell-$key-least "$cell takes $key at its least width, $least um" -body {
+            dict get [jisync::check_vector $cell [dict replace $::flop_base $key $least]] $key
+        } -result [format %.3f $least]
+
+        test limit-$cell-$key-under "$cell refuses $key one grid step under its least width" -body {
+            jisync::check_vector $cell [dict replace $::flop_base $key [expr {$least - 0.005}]]
+        } -returnCodes error -match glob -result "*width $key of $cell is [format %.3f [expr {$least - 0.005}]] um, under the least width*"
+
+        test limit-$cell-$key-widest "$cell takes $key at its widest, $most um" -body {
+            dict get [jisync::check_vector $cell [dict replace $::flop_base $key $most]] $key
+        } -result [format %.3f $most]
+
+        test limit-$cell-$key-past "$cell refuses $key one grid step past its widest" -body {
+            jisync::check_vector $cell [dict replace $::flop_base $key [expr {$most + 0.005}]]
+        } -returnCodes error -result "jisync: $key = [format %.3f [expr {$most + 0.005}]] um is too wide for the flop: $why (at most [format %.3f $most] um)"
+    }
+}
+
+test limit-mn-lvt-widest {with lvt 1, mn stops where its LVTN keeps implant_width from the HVTP band} -body {
+    list [dict get [jisync::check_vector dfrtp_1 [dict replace $::flop_base lvt 1 mn 1.005]] mn] \
+        [catch {jisync::check_vector dfrtp_1 [dict replace $::flop_base lvt 1 mn 1.01]} text] $text
+} -result {1.005 1 {jisync: mn = 1.010 um is too wide for the flop: its LVTN comes within implant_width of the HVTP band (at most 1.005 um)}}
 
 test schematic-inv_1 {inv_1's schematic from its topology, with the widths it was drawn at} -body {
     lrange [split [jisync::schematic_text inv_1 {mn 0.65 mp 1.0}] \n] 1 end-1

@@ -34,7 +34,7 @@ test flop-sites-dfrtp {dfrtp_1's LEF and its declared sites are as many as its p
 
 test flop-sites-sync2 {sync2rtp_1's LEF and its declared sites are as many as its placement of two stages} -body {
     list [dict get [jisync::cells::dfrtp_1::placement 2] sites] [lef_sites sync2rtp_1] [jisync::cell_info sync2rtp_1 sites]
-} -result {40 40 40}
+} -result {41 41 41}
 
 test flop-clock-buffer {sync2rtp_1's clock buffer is wider than dfrtp_1's, and three stages have none sized} -body {
     list [jisync::cells::dfrtp_1::clock_row_widths 1] [jisync::cells::dfrtp_1::clock_row_widths 2] \
@@ -70,10 +70,9 @@ proc hvtp_holes {band} {
     return $holes
 }
 
-# svt gates in holes, hvt gates clear of them, both by hvtp_gate
-test flop-hvtp-holes {every svt pFET gate keeps hvtp_gate inside a hole and every hvt one keeps hvtp_gate from the holes} -setup {
-    draw_flop_fake dfrtp_1 [jisync::widths dfrtp_1]
-} -body {
+# svt gates in holes, hvt gates clear of them, both by hvtp_gate: the
+# holes, the svt gates, and whether each kind keeps its margin
+proc hole_margins {} {
     set holes [hvtp_holes [dict get $::jisync::paint::hints HVTP]]
     set least_svt 99
     foreach gate [painted pfet] {
@@ -90,12 +89,36 @@ test flop-hvtp-holes {every svt pFET gate keeps hvtp_gate inside a hole and ever
         }
     }
     list [llength $holes] [llength [painted pfet]] [expr {$least_svt >= 0.18 - 1e-9}] [expr {$least_hvt >= 0.18 - 1e-9}]
+}
+
+# svt gates in holes, hvt gates clear of them, both by hvtp_gate
+test flop-hvtp-holes {every svt pFET gate keeps hvtp_gate inside a hole and every hvt one keeps hvtp_gate from the holes} -setup {
+    draw_flop_fake dfrtp_1 [jisync::widths dfrtp_1]
+} -body {
+    hole_margins
 } -cleanup {
     real_magic
-} -result {2 2 1 1}
+} -result {3 8 1 1}
+
+# The same over the vectors that study/loop_widths/signoff.sh signs off,
+# whose narrow rows CI's committed widths never draw; a partial vector takes
+# the rest from the committed one.
+source [file join $::jisync_root study loop_widths loop.tcl]
+foreach entry [loop::vectors [file join $::jisync_root study loop_widths signoff_vectors.tcl]] {
+    lassign $entry label vector
+    foreach cell {dfrtp_1 sync2rtp_1} {
+        test flop-hvtp-holes-$cell-$label "$cell at the vector $label: every svt pFET gate keeps hvtp_gate inside a hole and every hvt one keeps hvtp_gate from the holes" -setup {
+            draw_flop_fake $cell [lindex [jisync::complete_vector $cell $vector] 0]
+        } -body {
+            hole_margins
+        } -cleanup {
+            real_magic
+        } -result [expr {$cell eq "dfrtp_1" ? {3 8 1 1} : {6 16 1 1}}]
+    }
+}
 
 test flop-lvtn {with lvt 1 the pair's nFET is nfet_01v8_lvt and its LVTN stays 0.19 um over the bottom edge} -setup {
-    draw_flop_fake dfrtp_1 {mn 0.42 mp 0.84 fb 0.36 lvt 1 smn 0.42 smp 0.64}
+    draw_flop_fake dfrtp_1 {mn 0.42 mp 0.84 fb 0.36 fbp 0.42 lvt 1 smn 0.42 smp 0.64 kn 0.42 kp 0.42}
 } -body {
     set lvtn [dict get $::jisync::paint::hints LVTN]
     list [llength [painted nfetlvt]] [llength $lvtn] [format %.3f [lindex $lvtn 0 1]]
@@ -117,7 +140,7 @@ test flop-two-stages {sync2rtp_1 paints twice the stage's devices and one clock 
     list [llength [painted nfet]] [llength [painted pfet]] [llength [painted pfethvt]]
 } -cleanup {
     real_magic
-} -result {28 4 24}
+} -result {28 16 12}
 
 # the HVTP band keeps implant_width beside every hole
 test hvtp-hole-at-side {a hole implant_width from the cell's side is cut} -body {

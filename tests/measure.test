@@ -462,13 +462,13 @@ test booking-inv-fall "inv_1's falling energy at its largest load is minus C V^2
     restore_build
 } -result {1 -0.294}
 
-test booking-sum "rise plus fall energy of every output arc is that of the old booking within 1%" -body {
+test booking-sum "rise plus fall energy of every output arc is that of the old booking within 1%, on the same drawing" -body {
     set wrong {}
     dict for {cell arcs} [dict get [booking_sums] arc] {
         lassign $arcs pin related before
         set name [string map {jisync__ ""} $cell]
         set build [fresh_build]
-        file copy [file join $::measure_cases results] [file join $build measure]
+        file copy [file join $::measure_cases booking_drawing] [file join $build measure]
         set figures [jisync::cell_figures $name tt_025C_1v80]
         foreach arc [dict get $figures arcs] {
             if {[dict get $arc related] ne $related} continue
@@ -486,12 +486,12 @@ test booking-sum "rise plus fall energy of every output arc is that of the old b
     restore_build
 } -result {}
 
-test booking-energy-per-clock "energy per clock is the old datasheet's within 1%" -body {
+test booking-energy-per-clock "energy per clock is the old datasheet's within 1%, on the same drawing" -body {
     set wrong {}
     dict for {cell values} [dict get [booking_sums] clock] {
         lassign $values steady toggling
         set build [fresh_build]
-        file copy [file join $::measure_cases results] [file join $build measure]
+        file copy [file join $::measure_cases booking_drawing] [file join $build measure]
         set figures [jisync::cell_figures [string map {jisync__ ""} $cell] tt_025C_1v80]
         foreach what {steady toggling} old [list $steady $toggling] {
             set new [expr {1000 * [dict get $figures energy_per_clock $what]}]

@@ -142,7 +142,7 @@ test draw-partial-sync2rtp_1 {sync2rtp_1 draws as typed and takes the rest from 
 } -cleanup {
     unstub_draw sync2rtp_1
     restore_build
-} -output [taken_line sync2rtp_1 {lvt smn smp}] \
+} -output [taken_line sync2rtp_1 {fbp lvt smn smp kn kp}] \
   -result [list [dict merge [jisync::widths sync2rtp_1] {mn 0.520 mp 0.840 fb 0.360}] 1]
 
 test draw-partial-dfrtp_1 {dfrtp_1 draws as typed and takes the rest from its committed vector} -setup {
@@ -156,7 +156,7 @@ test draw-partial-dfrtp_1 {dfrtp_1 draws as typed and takes the rest from its co
 } -cleanup {
     unstub_draw dfrtp_1
     restore_build
-} -output [taken_line dfrtp_1 {mn fb lvt smn}] \
+} -output [taken_line dfrtp_1 {mn fb fbp lvt smn kn kp}] \
   -result [list [dict merge [jisync::widths dfrtp_1] {mp 0.900 smp 0.700}] 1 1]
 
 test draw-taken-exactly {the printed line names exactly the widths taken, in the cell's order} -setup {
@@ -168,7 +168,7 @@ test draw-taken-exactly {the printed line names exactly the widths taken, in the
 } -cleanup {
     unstub_draw sync2rtp_1
     restore_build
-} -output [taken_line sync2rtp_1 {mp fb lvt smp}] -result 0.500
+} -output [taken_line sync2rtp_1 {mp fb fbp lvt smp kn kp}] -result 0.500
 
 test draw-taken-all {an empty vector takes every width} -setup {
     set dir [fresh_build]
@@ -185,17 +185,17 @@ test draw-complete-silent {a complete vector prints nothing and leaves the commi
     stub_draw sync2rtp_1
     watch_widths
 } -body {
-    jisync::draw sync2rtp_1 -w {smp 0.7 smn 0.5 lvt 1 fb 0.4 mp 0.9 mn 0.6}
+    jisync::draw sync2rtp_1 -w {kp 0.6 smp 0.7 smn 0.5 kn 0.45 lvt 1 fbp 0.5 fb 0.4 mp 0.9 mn 0.6}
     list $::stub_vector $::widths_read
 } -cleanup {
     unwatch_widths
     unstub_draw sync2rtp_1
     restore_build
-} -output "" -result {{mn 0.600 mp 0.900 fb 0.400 lvt 1 smn 0.500 smp 0.700} 0}
+} -output "" -result {{mn 0.600 mp 0.900 fb 0.400 fbp 0.500 lvt 1 smn 0.500 smp 0.700 kn 0.450 kp 0.600} 0}
 
 test vector-partial {check_vector still wants a complete vector} -body {
     jisync::check_vector sync2rtp_1 {mn 0.52 mp 0.84 fb 0.36}
-} -returnCodes error -match glob -result "*width vector for sync2rtp_1 is missing width 'lvt'*"
+} -returnCodes error -match glob -result "*width vector for sync2rtp_1 is missing width 'fbp'*"
 
 test draw-partial-uncommitted {a partial vector of a cell with no committed vector fails and writes no file} -setup {
     set dir [fresh_build]
@@ -240,7 +240,7 @@ foreach {case vector message} $::bad_partials {
 }
 
 # lvt limits, each mn at its least width and one grid step under
-set ::lvt_base {mn 0.520 mp 0.840 fb 0.360 lvt 0 smn 0.420 smp 0.640}
+set ::lvt_base {mn 0.520 mp 0.840 fb 0.360 fbp 0.420 lvt 0 smn 0.420 smp 0.640 kn 0.420 kp 0.420}
 set ::lvt_limits {
     1 0.42 0.415 nfet_01v8_lvt {*width mn of dfrtp_1 is 0.415 um with lvt 1, under the least width 0.42 um of nfet_01v8_lvt, which has no narrower model bin*}
     0 0.36 0.355 nfet_01v8     {*width mn of dfrtp_1 is 0.355 um, under the least width 0.36 um of nfet_01v8*}
@@ -264,7 +264,7 @@ foreach {lvt good bad kind message} $::lvt_limits {
     } -cleanup {
         unstub_draw dfrtp_1
         restore_build
-    } -output [taken_line dfrtp_1 {mp fb smn smp}] -result [list [format %.3f $good] 1]
+    } -output [taken_line dfrtp_1 {mp fb fbp smn smp kn kp}] -result [list [format %.3f $good] 1]
 
     test draw-lvt-$lvt-past "draw with lvt $lvt and mn at $bad um fails before the committed vector is read and writes no file" -setup {
         set dir [fresh_build]
@@ -282,15 +282,48 @@ foreach {lvt good bad kind message} $::lvt_limits {
 
 test lvt-other-widths {lvt 1 leaves a width outside lvt_widths at the nfet_01v8 least width} -body {
     jisync::check_vector dfrtp_1 [dict replace $::lvt_base lvt 1 fb 0.36]
-} -result {mn 0.520 mp 0.840 fb 0.360 lvt 1 smn 0.420 smp 0.640}
+} -result {mn 0.520 mp 0.840 fb 0.360 fbp 0.420 lvt 1 smn 0.420 smp 0.640 kn 0.420 kp 0.420}
 
-test draw-lvt-committed {lvt 1 alone draws with the committed widths} -setup {
+test draw-lvt-committed {lvt 1 with an mn the lvt pair can hold draws with the other committed widths} -setup {
     set dir [fresh_build]
     stub_draw dfrtp_1
 } -body {
-    jisync::draw dfrtp_1 -w {lvt 1}
+    jisync::draw dfrtp_1 -w {lvt 1 mn 1.0}
     dict get $::stub_vector lvt
 } -cleanup {
     unstub_draw dfrtp_1
     restore_build
-} -output [taken_line dfrtp_1 {mn mp fb smn smp}] -result 1
+} -output [taken_line dfrtp_1 {mp fb fbp smn smp kn kp}] -result 1
+
+# The committed mn is the widest that lvt 0 holds, past the lvt pair's limit,
+# so lvt 1 alone fails on the LVTN limit and paints and writes nothing.
+test draw-lvt-committed-wide {lvt 1 alone over the committed mn of 1.36 um fails and writes no file} -setup {
+    set dir [fresh_build]
+    stub_draw dfrtp_1
+} -body {
+    set failed [catch {jisync::draw dfrtp_1 -w {lvt 1}} text]
+    list $failed $text [llength $::painted] $::stub_vector [llength [files_under $dir]]
+} -cleanup {
+    unstub_draw dfrtp_1
+    restore_build
+} -output [taken_line dfrtp_1 {mn mp fb fbp smn smp kn kp}] \
+  -result {1 {jisync: mn = 1.360 um is too wide for the flop: its LVTN comes within implant_width of the HVTP band (at most 1.005 um)} 0 {} 0}
+
+# A committed vector with lvt 1, and the user's call over it: fb at 0.36 um
+# is not an lvt width, so the call draws as typed.
+test draw-over-committed-lvt {the user's call over a committed vector with lvt 1 draws as typed with the committed rest} -setup {
+    set dir [fresh_build]
+    stub_draw sync2rtp_1
+    set saved $::jisync::root
+    set ::jisync::root [file join $::cases widths_lvt1]
+} -body {
+    jisync::draw sync2rtp_1 -w {mn 0.52 mp 0.84 fb 0.36}
+    set spice [spice_of $dir sync2rtp_1]
+    list $::stub_vector [string match "*XMN_1 mb_1 m_1 VGND VNB sky130_fd_pr__nfet_01v8_lvt w=0.52 *" $spice] \
+        [string match "*XN4_1 m_1 clkp x3_1 VNB sky130_fd_pr__nfet_01v8 w=0.36 *" $spice]
+} -cleanup {
+    set ::jisync::root $saved
+    unstub_draw sync2rtp_1
+    restore_build
+} -output "jisync: sync2rtp_1 takes fbp 0.650 lvt 1 smn 0.520 smp 0.840 kn 0.520 kp 0.650 from widths/sync2rtp_1.tcl\n" \
+  -result {{mn 0.520 mp 0.840 fb 0.360 fbp 0.650 lvt 1 smn 0.520 smp 0.840 kn 0.520 kp 0.650} 1 1}

@@ -26,10 +26,10 @@ module jisync__dfrtp_1 (
 
     // delays at a 0.122474 ns input slew and a 0.00935083 pF load; constraints at 0.5 ns slews
     specify
-        (posedge CLK => (Q +: D)) = (0.5282, 0.4454);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.2894, 0.2894);
-        $setuphold(posedge CLK, posedge D, 0.1304, -0.0858);
-        $setuphold(posedge CLK, negedge D, 0.3156, -0.1102);
-        $recrem(posedge RESET_B, posedge CLK, -0.3354, 0.6412);
+        (posedge CLK => (Q +: D)) = (0.5294, 0.4747);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.3033, 0.3033);
+        $setuphold(posedge CLK, posedge D, 0.1716, -0.1361);
+        $setuphold(posedge CLK, negedge D, 0.3626, -0.1414);
+        $recrem(posedge RESET_B, posedge CLK, -0.3942, 0.6001);
     endspecify
 endmodule

@@ -32,10 +32,10 @@ module jisync__sync2rtp_1 (
 
     // delays at a 0.122474 ns input slew and a 0.00935083 pF load; constraints at 0.5 ns slews
     specify
-        (posedge CLK => (Q +: D)) = (0.5529, 0.4642);
-        (negedge RESET_B => (Q +: RESET_B)) = (0.2893, 0.2893);
-        $setuphold(posedge CLK, posedge D, 0.1100, -0.0594);
-        $setuphold(posedge CLK, negedge D, 0.2806, -0.0842);
-        $recrem(posedge RESET_B, posedge CLK, -0.3523, 0.6677);
+        (posedge CLK => (Q +: D)) = (0.5527, 0.4951);
+        (negedge RESET_B => (Q +: RESET_B)) = (0.3035, 0.3035);
+        $setuphold(posedge CLK, posedge D, 0.1520, -0.1088);
+        $setuphold(posedge CLK, negedge D, 0.3250, -0.1121);
+        $recrem(posedge RESET_B, posedge CLK, -0.4212, 0.6266);
     endspecify
 endmodule

@@ -1,2 +1,2 @@
-# sync2rtp_1 widths, both stages, um; lvt 1 draws the master pair's nFET as nfet_01v8_lvt
-mn 0.52 mp 0.84 fb 0.36 lvt 0 smn 0.42 smp 0.64
+# sync2rtp_1 widths, both stages, um, as dfrtp_1's; lvt 1 draws the master pair's nFET as nfet_01v8_lvt
+mn 1.36 mp 1.33 fb 1.02 fbp 0.655 lvt 0 smn 1.36 smp 0.99 kn 0.68 kp 0.65

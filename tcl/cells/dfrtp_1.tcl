@@ -5,7 +5,7 @@ jisync::define dfrtp_1 {
     variable pins {CLK input D input RESET_B input Q output}
     variable function {Q "IQ"}
     variable register {clocked_on CLK next_state D clear "!RESET_B" stages 1}
-    variable widths {mn nfet_01v8 mp pfet_01v8 fb nfet_01v8 lvt choice smn nfet_01v8 smp pfet_01v8}
+    variable widths {mn nfet_01v8 mp pfet_01v8 fb nfet_01v8 fbp pfet_01v8 lvt choice smn nfet_01v8 smp pfet_01v8 kn nfet_01v8 kp pfet_01v8}
     variable lvt_widths {mn}
     variable kit sky130_fd_sc_hd__dfrtp_1
     variable sites 22
@@ -42,11 +42,13 @@ proc jisync::cells::dfrtp_1::clock_row_widths {stages} {
 
 # One stage from d to q, its own nets ending in sfx. The master takes d
 # through a clocked inverter while CLK is low and holds it with the pair
-# (mn, mp) and a clocked NAND with RESET_B while CLK is high. The slave
-# takes the master through a clocked inverter while CLK is high and holds it
-# with a NAND with RESET_B (smn, smp) and a clocked inverter while CLK is
-# low. Series devices are listed in their order along the diffusion, which
-# is the order the layout draws and LVS compares.
+# (mn, mp) and a clocked NAND with RESET_B (fb, fbp) while CLK is high. The
+# slave takes the master through a clocked inverter while CLK is high and
+# holds it with a NAND with RESET_B (smn, smp) and a clocked inverter (kn,
+# kp) while CLK is low. Every device of those four loop gates is svt, their
+# reset pFETs at the least width, and every other pFET hvt. Series devices
+# are listed in their order along the diffusion, which is the order the
+# layout draws and LVS compares.
 proc jisync::cells::dfrtp_1::stage_devices {w sfx d q} {
     variable fixed
     set n [dict get $fixed n]
@@ -67,23 +69,23 @@ proc jisync::cells::dfrtp_1::stage_devices {w sfx d q} {
         [list N4$sfx nfet_01v8 $m clkp $x3 VNB [dict get $w fb]] \
         [list N5$sfx nfet_01v8 $x3 $mb $x4 VNB [dict get $w fb]] \
         [list N6$sfx nfet_01v8 $x4 RESET_B VGND VNB [dict get $w fb]] \
-        [list P4$sfx pfet_01v8_hvt $m clkn $x5 VPB $p] \
-        [list P5$sfx pfet_01v8_hvt $x5 $mb VPWR VPB $p] \
-        [list P6$sfx pfet_01v8_hvt $x5 RESET_B VPWR VPB $p] \
+        [list P4$sfx pfet_01v8 $m clkn $x5 VPB [dict get $w fbp]] \
+        [list P5$sfx pfet_01v8 $x5 $mb VPWR VPB [dict get $w fbp]] \
+        [list P6$sfx pfet_01v8 $x5 RESET_B VPWR VPB $p] \
         \
         [list N7$sfx nfet_01v8 $y1 $m VGND VNB $n] \
         [list N8$sfx nfet_01v8 $s clkp $y1 VNB $n] \
         [list P7$sfx pfet_01v8_hvt $y2 $m VPWR VPB $p] \
         [list P8$sfx pfet_01v8_hvt $s clkn $y2 VPB $p] \
         \
-        [list N9$sfx nfet_01v8 $s clkn $x7 VNB $n] \
-        [list N10$sfx nfet_01v8 $x7 $sb VGND VNB $n] \
-        [list P9$sfx pfet_01v8_hvt $s clkp $x8 VPB $p] \
-        [list P10$sfx pfet_01v8_hvt $x8 $sb VPWR VPB $p] \
+        [list N9$sfx nfet_01v8 $s clkn $x7 VNB [dict get $w kn]] \
+        [list N10$sfx nfet_01v8 $x7 $sb VGND VNB [dict get $w kn]] \
+        [list P9$sfx pfet_01v8 $s clkp $x8 VPB [dict get $w kp]] \
+        [list P10$sfx pfet_01v8 $x8 $sb VPWR VPB [dict get $w kp]] \
         \
         [list N11$sfx nfet_01v8 $x6 RESET_B VGND VNB [dict get $w smn]] \
         [list N12$sfx nfet_01v8 $sb $s $x6 VNB [dict get $w smn]] \
-        [list P11$sfx pfet_01v8_hvt $sb RESET_B VPWR VPB $p] \
+        [list P11$sfx pfet_01v8 $sb RESET_B VPWR VPB $p] \
         [list P12$sfx pfet_01v8 $sb $s VPWR VPB [dict get $w smp]] \
         \
         [list N13$sfx nfet_01v8 $q $sb VGND VNB [dict get $fixed out_n]] \
@@ -98,8 +100,10 @@ proc jisync::cells::dfrtp_1::topology {w} {
 # Layout. Every net but the rails runs on li1 straps up and down its
 # contact column and on met1 along the tracks:
 #   T2 m over the nFETs, T3 clkn, T4 clkp, T5 sb (and m on li1), T6 mb and
-#   s, T7 clkp to the pFETs, T8 gate contacts of D and RESET_B, T9 RESET_B,
-#   T10 x5 and sb's pFETs.
+#   s, T7 clkp to the pFETs and RESET_B's gate contacts, T8 D's gate contact
+#   and RESET_B on li1, T9 RESET_B, T10 x5 and sb's pFETs.
+# The svt pFETs sit lower than the hvt ones, under the HVTP strip at the
+# top edge, so no gate contact above T7 comes near them.
 # A net whose nFET and pFET drains share a column (clkn, clkp, mb, m, s, Q)
 # joins them with li1 across the row, so a gate beside such a column takes
 # its contact pad_offset to the side, away from the strap.
@@ -134,10 +138,16 @@ proc jisync::cells::dfrtp_1::pitches {} {
     # diff_past_gate past its gate and poly_diff_space from the next.
     set step [expr {2 * $half_gate + [jisync::rule diff_past_gate] + [jisync::rule poly_diff_space]}]
     set step [expr {max($step, 2 * [jisync::gate_pitch])}]
+    # From an hvt gate across a contact to an svt gate: the HVTP hole's edge
+    # keeps hvtp_gate from both, and the hvt row, which holds the cuts,
+    # reaches past the contact and keeps poly_diff_space from the svt gate.
+    set hvt_svt [expr {2 * $half_gate + 2 * [jisync::rule hvtp_gate]}]
+    set hvt_svt [expr {max($hvt_svt, [jisync::gate_pitch] + [jisync::diff_edge] + $half_gate + [jisync::rule poly_diff_space])}]
     # vias on neighbouring tracks keep met1_space between their pads
     set vias [expr {[jisync::rule mcon] + 2 * [jisync::rule met1_mcon_end] + [jisync::rule met1_space]}]
     return [dict create beside [jisync::snap $beside] pads [jisync::snap $pads] break [jisync::snap $break] \
                 svt_end [jisync::snap $svt_end] svt_pad [jisync::snap $svt_pad] vias [jisync::snap $vias] \
+                hvt_svt [jisync::snap $hvt_svt] \
                 step [jisync::snap [expr {2 * ceil($step / 0.01 - 1e-9) * 0.005}]]]
 }
 
@@ -166,18 +176,18 @@ proc jisync::cells::dfrtp_1::stage_columns {} {
     dict set c C1 [expr {$gp + $narrow + [jisync::rule diff_licon] + [jisync::rule licon] / 2.0}]
     dict set c G2 [expr {$gp + [dict get $p svt_pad]}]
     dict set c G3 [expr {[dict get $c G2] + $off + $pads}]
-    dict set c C3 [expr {[dict get $c G3] + $step / 2.0}]
-    dict set c G4 [expr {[dict get $c G3] + $step}]
+    dict set c C3 [expr {[dict get $c G3] + $gp}]
+    dict set c G4 [expr {[dict get $c G3] + [dict get $p hvt_svt]}]
     dict set c C4 [expr {[dict get $c G4] + $gp}]
     dict set c G5 [expr {[dict get $c G4] + [dict get $p beside]}]
-    dict set c C5 [expr {[dict get $c G5] + $gp}]
-    dict set c G6 [expr {[dict get $c C5] + $gp}]
+    dict set c C5 [expr {[dict get $c G5] + $pads / 2.0}]
+    dict set c G6 [expr {[dict get $c G5] + $pads}]
     dict set c C6 [expr {[dict get $c G6] + $gp}]
     dict set c C6R [expr {[dict get $c C6] + [dict get $p break]}]
     dict set c G7 [expr {[dict get $c C6R] + $gp}]
     dict set c G8 [expr {[dict get $c G7] + $off + $pads}]
     dict set c C8 [expr {[dict get $c G8] + $gp}]
-    dict set c G9 [expr {[dict get $c C8] + $gp}]
+    dict set c G9 [expr {[dict get $c G8] + [dict get $p hvt_svt]}]
     dict set c G10 [expr {[dict get $c G9] + [dict get $p beside]}]
     dict set c C10 [expr {[dict get $c G10] + $step / 2.0}]
     dict set c G11 [expr {[dict get $c G10] + $step}]
@@ -232,6 +242,19 @@ proc jisync::cells::dfrtp_1::prow {width {kind pfet_01v8_hvt}} {
 proc jisync::cells::dfrtp_1::svt_ceiling {} {
     set h [jisync::rule row_height]
     return [jisync::snap [expr {$h - [jisync::rule implant_width] - [jisync::rule hvtp_gate]}]]
+}
+
+# The part of a pFET row that holds cuts whose strap keeps li_space over
+# RESET_B's li1 on T8, in the columns beside its gate contacts
+proc jisync::cells::dfrtp_1::under_t8 {row} {
+    set y [expr {[track 8] + [jisync::rule li_width] / 2.0 + [jisync::rule li_space] + [jisync::rule li_pad_end] - [jisync::rule diff_licon_end]}]
+    return [list [jisync::snap [expr {max([lindex $row 0], $y)}]] [lindex $row 1]]
+}
+
+# A column of pFET contacts whose strap runs up to a via on T10
+proc jisync::cells::dfrtp_1::up_to_t10 {x row} {
+    lassign [jisync::paint::contacts pfet_01v8 $x {*}$row narrow] x1 y1 x2 y2
+    jisync::paint::li $x1 $y1 $x2 [expr {max($y2, [track 10] + [jisync::rule mcon] / 2.0)}]
 }
 
 # drawing primitives of the flops
@@ -401,57 +424,74 @@ proc jisync::cells::dfrtp_1::draw_stage {w x0 sfx} {
         set nmn [nrow [dict get $w mn]]
     }
     set nfb [nrow [dict get $w fb]]
+    set nk [nrow [dict get $w kn]]
     set nsm [nrow [dict get $w smn]]
     set nout [nrow 0.65]
     set p42 [prow 0.42]
     set pmp [prow [dict get $w mp] pfet_01v8]
+    set pfb [prow [dict get $w fbp] pfet_01v8]
+    set preset [prow [jisync::least_width pfet_01v8] pfet_01v8]
+    set pk [prow [dict get $w kp] pfet_01v8]
     set psm [prow [dict get $w smp] pfet_01v8]
     set pout [prow 1.0]
 
-    # nFET diffusion: the pair, the input, the feedback stack, the slave
+    # nFET diffusion: the pair, the input, the feedback stack, the slave's
+    # input, keeper and gate
     lassign [meet $C1 $nmn $n42 $G1 $G2] end1 start1 cut1
     lassign [meet $C3 $n42 $nfb $G3 $G4] end3 start3 cut3
     lassign [meet $C6 $nfb $n42 $G6 $G7] end6 start6 cut6
-    lassign [meet $C10 $n42 $nsm $G10 $G11] end10 start10 cut10
+    lassign [meet $C8 $n42 $nk $G8 $G9] end8 start8 cut8
+    lassign [meet $C10 $nk $nsm $G10 $G11] end10 start10 cut10
     diff nfet_01v8 [expr {$C0 - $e}] $end1 $nmn
     diff nfet_01v8 $start1 $end3 $n42
     diff nfet_01v8 $start3 $end6 $nfb
-    diff nfet_01v8 $start6 $end10 $n42
+    diff nfet_01v8 $start6 $end8 $n42
+    diff nfet_01v8 $start8 $end10 $nk
     diff nfet_01v8 $start10 [expr {$C12 + $e}] $nsm
     diff nfet_01v8 [expr {$C12R - $e}] [expr {$C13 + $e}] $nout
 
     # pFET diffusion. A wide svt pair ends svt_end past its gate and meets
     # the hvt diffusion beside it in a step, so that a gate contact nearby
-    # keeps its distance from the wide part.
+    # keeps its distance from the wide part. Where an hvt row meets an svt
+    # one at m and s, the hvt row holds the cuts.
+    lassign [meet $C3 $p42 $pfb $G3 $G4] pend3 pstart3 pcut3
+    lassign [meet $C5 $pfb $preset $G5 $G6] pend5 pstart5 pcut5
+    lassign [meet $C8 $p42 $pk $G8 $G9] pend8 pstart8 pcut8
+    lassign [meet $C10 $pk $preset $G10 $G11] pend10 pstart10 pcut10
     diff pfet_01v8 [expr {$C0 - $e}] [expr {$G1 + $svt_end}] $pmp
-    diff pfet_01v8_hvt [expr {$G1 + $narrow}] [expr {$C3 + $e}] $p42
-    diff pfet_01v8_hvt [expr {$C3 - $e}] [expr {$C6 + $e}] $p42
-    diff pfet_01v8_hvt [expr {$C6R - $e}] [expr {$C10 + $e}] $p42
-    diff pfet_01v8_hvt [expr {$C10 - $e}] [expr {$G12 - $narrow}] $p42
+    diff pfet_01v8_hvt [expr {$G1 + $narrow}] $pend3 $p42
+    diff pfet_01v8 $pstart3 $pend5 $pfb
+    diff pfet_01v8 $pstart5 [expr {$C6 + $e}] $preset
+    diff pfet_01v8_hvt [expr {$C6R - $e}] $pend8 $p42
+    diff pfet_01v8 $pstart8 $pend10 $pk
+    diff pfet_01v8 $pstart10 [expr {$G12 - $narrow}] $preset
     lassign [meet $C12R $psm $pout $G12 $G13] end12 start12 cut12
     diff pfet_01v8 [expr {$G12 - $svt_end}] $end12 $psm
     diff pfet_01v8_hvt $start12 [expr {$C13 + $e}] $pout
 
     # gates
     gate $G1 $pair $nmn pfet_01v8 $pmp
-    foreach g [list $G2 $G3 $G7 $G8 $G9 $G10] {
+    foreach g [list $G2 $G3 $G7 $G8] {
         gate $g nfet_01v8 $n42 pfet_01v8_hvt $p42
     }
-    foreach g [list $G4 $G5 $G6] {
-        gate $g nfet_01v8 $nfb pfet_01v8_hvt $p42
-    }
-    gate $G11 nfet_01v8 $nsm pfet_01v8_hvt $p42
+    gate $G4 nfet_01v8 $nfb pfet_01v8 $pfb
+    gate $G5 nfet_01v8 $nfb pfet_01v8 $pfb
+    gate $G6 nfet_01v8 $nfb pfet_01v8 $preset
+    gate $G9 nfet_01v8 $nk pfet_01v8 $pk
+    gate $G10 nfet_01v8 $nk pfet_01v8 $pk
+    gate $G11 nfet_01v8 $nsm pfet_01v8 $preset
     gate $G12 nfet_01v8 $nsm pfet_01v8 $psm
     gate $G13 nfet_01v8 $nout pfet_01v8_hvt $pout
 
-    # gate contacts of the shared gates
+    # gate contacts of the shared gates; RESET_B's sit on T7, under the
+    # svt pFETs of the feedback gate and the slave's gate
     shared $G1 $nmn $pmp [expr {$G1 + $off}] [track 5]
     dict set c d_pad [shared $G2 $n42 $p42 $G2 [track 8]]
-    shared $G5 $nfb $p42 $G5 [track 6]
-    dict set c r_pad [shared $G6 $nfb $p42 $G6 [track 8]]
+    shared $G5 $nfb $pfb $G5 [track 6]
+    dict set c r_pad [shared $G6 $nfb $preset $G6 [track 7]]
     shared $G7 $n42 $p42 $G7 [track 5]
-    shared $G10 $n42 $p42 $G10 [track 5]
-    shared $G11 $nsm $p42 $G11 [track 8]
+    shared $G10 $nk $pk $G10 [track 5]
+    shared $G11 $nsm $preset $G11 [track 7]
     shared $G12 $nsm $psm $G12 [track 6]
     shared $G13 $nout $pout [expr {$G13 - $off}] [track 5]
 
@@ -466,18 +506,18 @@ proc jisync::cells::dfrtp_1::draw_stage {w x0 sfx} {
     set jy [mid $jog1 $jog2]
     set jy1 [expr {$jy - $jog_half}]
     set jy2 [expr {$jy + $jog_half}]
-    foreach {lower upper low_pad high_pad side} [list $G3 $G4 [expr {$G3 - $off}] [expr {$G4 + $off}] -1 \
-                                                     $G9 $G8 [expr {$G9 + $off}] [expr {$G8 - $off}] 1] {
+    foreach {lower upper low_pad high_pad low_n low_p up_n up_p} \
+        [list $G3 $G4 [expr {$G3 - $off}] [expr {$G4 + $off}] $n42 $p42 $nfb $pfb \
+              $G9 $G8 [expr {$G9 + $off}] [expr {$G8 - $off}] $nk $pk $n42 $p42] {
         # clkn: up the lower gate, across, and up into the other's pFET
-        stem $lower [lindex $n42 1] $jy2
+        stem $lower [lindex $low_n 1] $jy2
         jisync::paint::poly [expr {min($lower, $upper) - $L2}] $jy1 [expr {max($lower, $upper) + $L2}] $jy2
-        stem $upper $jy1 [lindex $p42 0]
+        stem $upper $jy1 [lindex $up_p 0]
         jisync::paint::pcontact $low_pad [track 3]
         # clkp: the lower gate's pFET and the upper gate's nFET
-        stem $lower [track 7] [lindex $p42 0]
+        stem $lower [track 7] [lindex $low_p 0]
         jisync::paint::pcontact $low_pad [track 7]
-        set nfet_row [expr {$upper == $G4 ? $nfb : $n42}]
-        stem $upper [lindex $nfet_row 1] [track 4]
+        stem $upper [lindex $up_n 1] [track 4]
         jisync::paint::pcontact $high_pad [track 4]
     }
     # The clock vias beside m's vias on T2 and T5 and s's on T6 move off
@@ -502,18 +542,18 @@ proc jisync::cells::dfrtp_1::draw_stage {w x0 sfx} {
     # rails
     jisync::paint::source nfet_01v8 $C1 {*}$cut1
     jisync::paint::source pfet_01v8_hvt $C1 {*}$p42
-    jisync::paint::source pfet_01v8_hvt $C5 {*}$p42
+    jisync::paint::source pfet_01v8 $C5 {*}[under_t8 $pcut5]
     jisync::paint::source nfet_01v8 $C6 {*}$cut6
     jisync::paint::source pfet_01v8_hvt $C6R {*}$p42
     jisync::paint::source nfet_01v8 $C10 {*}$cut10
-    jisync::paint::source pfet_01v8_hvt $C10 {*}$p42
+    jisync::paint::source pfet_01v8 $C10 {*}[under_t8 $pcut10]
     jisync::paint::source nfet_01v8 $C12R {*}$nout
     jisync::paint::source pfet_01v8_hvt $C12R {*}$cut12
 
     # mb, m, s and the output across the row
     column $C0 $nmn $pmp 1
-    column $C3 $cut3 $p42 1
-    column $C8 $n42 $p42 1
+    column $C3 $cut3 $pcut3 1
+    column $C8 $cut8 $pcut8 1
     dict set c q_strap [column $C13 $nout $pout 1]
     # Vias on neighbouring tracks keep the vias pitch apart, so where a
     # strap's via sits beside a gate contact's, the contact's li1 runs
@@ -538,14 +578,14 @@ proc jisync::cells::dfrtp_1::draw_stage {w x0 sfx} {
     wire $C8 [track 6] $s_via [track 6]
 
     # x5, the feedback's pull-up node, over the pFETs
-    jisync::paint::contacts pfet_01v8_hvt $C4 {*}$p42 narrow
-    jisync::paint::contacts pfet_01v8_hvt $C6 {*}$p42 narrow
+    up_to_t10 $C4 [under_t8 $pfb]
+    up_to_t10 $C6 [under_t8 $preset]
     via $C4 [track 10]
     via $C6 [track 10]
     wire $C4 [track 10] $C6 [track 10]
 
     # sb: the pFETs' drain on C11, the nFET's on C12, and the two gates
-    jisync::paint::contacts pfet_01v8_hvt $C11 {*}$p42 narrow
+    up_to_t10 $C11 [under_t8 $preset]
     lassign [jisync::paint::contacts nfet_01v8 $C12 {*}$nsm narrow] sx1 sy1 sx2
     jisync::paint::li $sx1 $sy1 $sx2 [expr {[track 10] + [jisync::rule li_width] / 2.0}]
     via $C11 [track 10]
@@ -556,8 +596,12 @@ proc jisync::cells::dfrtp_1::draw_stage {w x0 sfx} {
     }
     wire $G10 [track 5] [expr {$G13 - $off}] [track 5]
 
-    # RESET_B: both gates' contacts up to T9
+    # RESET_B: each gate contact's li1 runs up to a via on T8, clear of
+    # clkp's met1 on T7, and met1 joins them on T9. The feedback gate's
+    # li1 also meets the pin's on T8.
+    set half [expr {[jisync::rule li_width] / 2.0}]
     foreach g [list $G6 $G11] {
+        jisync::paint::li [expr {$g - $half}] [track 7] [expr {$g + $half}] [expr {[track 8] + $half}]
         via $g [track 8]
         wire $g [track 8] $g [track 9]
     }
@@ -650,13 +694,14 @@ proc jisync::cells::dfrtp_1::placement {stages} {
 # on T8, and the last drives the pin Q.
 proc jisync::cells::dfrtp_1::draw_flop {w names {inner {}}} {
     set place [placement [llength $names]]
-    # the HVTP band's holes over each stage's two svt pairs
+    # the HVTP band's holes, one a run of svt gates: the master's pair, its
+    # feedback gate, and the slave's keeper and gate
     set hole [expr {[jisync::rule gate_length] / 2.0 + [jisync::rule hvtp_gate]}]
     set holes {}
     foreach x [dict get $place stages] {
         set c [shift [stage_columns] $x]
-        foreach g [list [dict get $c G1] [dict get $c G12]] {
-            lappend holes [list [jisync::snap [expr {$g - $hole}]] [jisync::snap [expr {$g + $hole}]]]
+        foreach {first last} {G1 G1 G4 G6 G9 G12} {
+            lappend holes [list [jisync::snap [expr {[dict get $c $first] - $hole}]] [jisync::snap [expr {[dict get $c $last] + $hole}]]]
         }
     }
     set width [jisync::paint::frame [dict get $place sites] 1 $holes]
@@ -727,16 +772,26 @@ proc jisync::cells::dfrtp_1::widest {} {
     set floor [jisync::rule ndiff_floor]
     set half [expr {[jisync::rule licon] / 2.0}]
     set well [expr {[jisync::rule y_well] - [jisync::rule nwell_ndiff]}]
+    set under_t3 [expr {[track 3] - $half - [jisync::rule pc_diff_space]}]
     set under_t4 [expr {[track 4] - $half - [jisync::rule pc_diff_space]}]
     set lvtn [expr {[jisync::rule y_well] - [jisync::rule implant_width] - [jisync::rule lvtn_gate]}]
     set over_t5 [expr {[track 5] + $half + 0.235}]
     set over_t6 [expr {[track 6] + $half + 0.235}]
+    set over_t7 [expr {[track 7] + $half + 0.235}]
+    # The feedback's wide pFET row ends poly_diff_space short of the
+    # reset gate, beside its contact on T7, so Magic's 0.235 um holds
+    # from that corner.
+    set aside [expr {[jisync::rule gate_length] / 2.0 + [jisync::rule poly_diff_space] - $half}]
+    set over_reset [expr {[track 7] + $half + sqrt(0.235 ** 2 - $aside ** 2)}]
     return [dict create \
         mn [jisync::snap [expr {$well - $floor}]] \
         mn_lvt [jisync::snap [expr {$lvtn - [lvt_floor]}]] \
         fb [jisync::snap [expr {$under_t4 - $floor}]] \
+        kn [jisync::snap [expr {$under_t3 - $floor}]] \
         smn [jisync::snap [expr {$well - $floor}]] \
         mp [jisync::snap [expr {[svt_ceiling] - $over_t5}]] \
+        fbp [jisync::snap [expr {floor(([svt_ceiling] - $over_reset) / [jisync::rule grid] + 1e-9) * [jisync::rule grid]}]] \
+        kp [jisync::snap [expr {[svt_ceiling] - $over_t7}]] \
         smp [jisync::snap [expr {[svt_ceiling] - $over_t6}]]]
 }
 
@@ -746,11 +801,14 @@ proc jisync::cells::dfrtp_1::limits {w} {
         mn "its diffusion reaches the n-well"
         mn_lvt "its LVTN comes within implant_width of the HVTP band"
         fb "the feedback stack reaches the clkp contact on T4"
+        kn "the keeper's nFETs reach the clkn contact on T3"
         smn "its diffusion reaches the n-well"
         mp "the pair's pFET reaches m's gate contact on T5"
+        fbp "the feedback's pFETs reach RESET_B's gate contact on T7"
+        kp "the keeper's pFETs reach the clkp contact on T7"
         smp "the slave pair's pFET reaches s's gate contact on T6"
     }
-    foreach key {mn fb smn mp smp} {
+    foreach key {mn fb fbp kn smn mp smp kp} {
         set limit [dict get $most $key]
         set why [dict get $reasons $key]
         if {$key eq "mn" && [dict get $w lvt]} {

@@ -2,7 +2,7 @@
 
 jisync::define sync2rtp_1 {
     variable register [dict replace $::jisync::cells::dfrtp_1::register stages 2]
-    variable sites 40
+    variable sites 41
     variable loops {master {m_1 mb_1} slave {s_1 sb_1}}
 }
 apply {{} {

@@ -32,9 +32,9 @@ Start Magic in the project's root, where `.magicrc` loads the kit's sky130A tech
 
 `jisync::block ringcount` runs Yosys, OpenROAD place and route and the GDS merge through ORFS, with a fixed seed, and leaves the routed database, GDS, netlist and parasitics in build/block/ringcount/. It checks first that the block's RTL and every cell's LEF, Liberty and GDS are there, and stops with no GDS and a message that names the call to run when one is missing or empty. As the flow runs, a line names each ORFS stage (synth, floorplan, place, cts, route and finish) as it starts, and the flow's whole output goes to build/block/ringcount/flow.log.
 
-`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. For a flop it adds the tau families: the small-signal estimate and loop estimate of both latches, then each latch's bisection to its balance point and the tail of resolution time that its tau is fitted to (tcl/tau.tcl, and doc/design.rst, section Resolution). `jisync::measure dfrtp_1 -corners {ss_n40C_1v60}` runs the tau families alone at the cold slow corner, where a latch takes several ns to resolve, and `make corners` runs them for both flops and the kit flop and writes doc/datasheet_corners.md. That is a developer's step, which CI does not run. It fails for now after writing the page, because the master latches of dfrtp_1 and sync2rtp_1 give no fit at that corner, as signoff/pending says. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs, and `make library` measures them all with `jisync::measure_library`. `jisync::views sync2rtp_1` writes the cells it names from build/ and takes every other cell's entries from the committed views, in the library's order, and prints which cells came from where. A named cell needs its layout and, when it has an input, its own and its kit cell's results at both CI corners, and views names the call that writes whatever is missing.
+`jisync::measure` extracts the drawn cell with `signoff extract` and runs its benches in ngspice, one process a family of points, as many at once as there are cores, with the results in build/measure/CELL/CORNER/. It also takes a kit cell by its full name, such as `sky130_fd_sc_hd__dfrtp_1`. For a flop it adds the tau families: the small-signal estimate and loop estimate of both latches, then each latch's bisection to its balance point and the tail of resolution time that its tau is fitted to (tcl/tau.tcl, and doc/design.rst, section Resolution). `jisync::measure dfrtp_1 -corners {ss_n40C_1v60}` runs the tau families alone at the cold slow corner, where a latch takes several ns to resolve, and `make corners` runs them for both flops and the kit flop and writes doc/datasheet_corners.md. That is a developer's step, which CI does not run. `jisync::views` writes the Liberty, the Verilog specify blocks and the datasheet from those results, so every cell with an input must be measured at both CI corners before it runs, and `make library` measures them all with `jisync::measure_library`. `jisync::views sync2rtp_1` writes the cells it names from build/ and takes every other cell's entries from the committed views, in the library's order, and prints which cells came from where. A named cell needs its layout and, when it has an input, its own and its kit cell's results at both CI corners, and views names the call that writes whatever is missing.
 
-`jisync::draw` checks the width vector before it paints anything. A vector names the widths it changes, and the cell's committed vector in widths/ gives the rest, so `jisync::draw inv_1 -w {mp 1.2}` keeps the committed mn and prints a line that says so. A vector with an unknown width, a width given twice or that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. With lvt 1, every width that a cell lists in its lvt_widths must also reach the least width of nfet_01v8_lvt. `jisync::views` and the template's files also run in plain tclsh.
+`jisync::draw` checks the width vector before it paints anything. A vector names the widths it changes, and the cell's committed vector in widths/ gives the rest, so `jisync::draw inv_1 -w {mp 1.2}` keeps the committed mn and prints a line that says so. A vector with an unknown width, a width given twice or that is not a number, a width under its device's least width, or one the cell's drawing cannot hold fails with a message and writes no file. With lvt 1, every width that a cell lists in its lvt_widths must also reach the least width of nfet_01v8_lvt. A flop's vector names both gates of each latch's loop (`mn mp fb fbp lvt smn smp kn kp`, doc/design.rst, section The flops), and the committed widths come from study/loop_widths. `jisync::views` and the template's files also run in plain tclsh.
 
 Every generator writes under build/. `make views`, which a developer runs and CI never does, copies build/views/ into the committed folders, and signoff's `rebuilt` check compares the two on every run, so a stale committed view fails.
 

@@ -10,7 +10,7 @@ Areas are the prBoundary of each drawn cell, as `make views` writes them. The ki
 | jisync__dfrtp_1 | 22 | 41.290 | sky130_fd_sc_hd__dfrtp_1 | 20 | 25.024 | 1.65 |
 | jisync__fill_1 | 1 | 1.877 | sky130_fd_sc_hd__fill_1 | 1 | 1.251 | 1.50 |
 | jisync__inv_1 | 3 | 5.630 | sky130_fd_sc_hd__inv_1 | 3 | 3.754 | 1.50 |
-| jisync__sync2rtp_1 | 40 | 75.072 | sky130_fd_sc_hd__dfrtp_1 | 20 | 25.024 | 3.00 |
+| jisync__sync2rtp_1 | 41 | 76.949 | sky130_fd_sc_hd__dfrtp_1 | 20 | 25.024 | 3.08 |
 | jisync__tapvpwrvgnd_1 | 1 | 1.877 | sky130_fd_sc_hd__tapvpwrvgnd_1 | 1 | 1.251 | 1.50 |
 
 ## Figures at tt_025C_1v80
@@ -35,26 +35,26 @@ The load is 12.6 fF.
 
 | figure | unit | ours | kit | ratio |
 |---|---|---|---|---|
-| CLK to output, delay, output rising | ps | 528 | 419 | 1.26 |
-| CLK to output, delay, output falling | ps | 445 | 443 | 1.00 |
-| CLK to output, slew, output rising | ps | 123 | 119 | 1.03 |
-| CLK to output, slew, output falling | ps | 59.9 | 69.8 | 0.86 |
-| CLK to output, arc energy | fJ | 43.3 | 39.9 | 1.09 |
-| RESET_B to output, delay, output falling | ps | 289 | 268 | 1.08 |
-| RESET_B to output, slew, output falling | ps | 81.3 | 75.7 | 1.07 |
-| RESET_B to output, arc energy | fJ | 9.34 | 6.67 | 1.40 |
-| D setup, rising | ps | 130 | 105 | 1.24 |
-| D setup, falling | ps | 316 | 225 | 1.40 |
-| D hold, rising | ps | -85.8 | -74.7 | 1.15 |
-| D hold, falling | ps | -110 | -126 | 0.88 |
-| RESET_B recovery, rising | ps | -335 | -227 | 1.48 |
-| RESET_B removal, rising | ps | 641 | 545 | 1.18 |
-| CLK capacitance | fF | 2.12 | 2.06 | 1.03 |
-| D capacitance | fF | 1.75 | 2.14 | 0.82 |
-| RESET_B capacitance | fF | 3.64 | 3.73 | 0.98 |
-| leakage, mean of states | nW | 0.297 | 0.0175 | 17.00 |
-| energy per clock, D steady | fJ | 49.2 | 43.4 | 1.13 |
-| energy per clock, D toggling | fJ | 107 | 96.2 | 1.12 |
+| CLK to output, delay, output rising | ps | 529 | 419 | 1.26 |
+| CLK to output, delay, output falling | ps | 475 | 443 | 1.07 |
+| CLK to output, slew, output rising | ps | 117 | 119 | 0.98 |
+| CLK to output, slew, output falling | ps | 56.5 | 69.8 | 0.81 |
+| CLK to output, arc energy | fJ | 59.7 | 39.9 | 1.49 |
+| RESET_B to output, delay, output falling | ps | 303 | 268 | 1.13 |
+| RESET_B to output, slew, output falling | ps | 83.2 | 75.7 | 1.10 |
+| RESET_B to output, arc energy | fJ | 20.4 | 6.67 | 3.06 |
+| D setup, rising | ps | 172 | 105 | 1.63 |
+| D setup, falling | ps | 363 | 225 | 1.61 |
+| D hold, rising | ps | -136 | -74.7 | 1.82 |
+| D hold, falling | ps | -141 | -126 | 1.12 |
+| RESET_B recovery, rising | ps | -394 | -227 | 1.74 |
+| RESET_B removal, rising | ps | 600 | 545 | 1.10 |
+| CLK capacitance | fF | 2.13 | 2.06 | 1.04 |
+| D capacitance | fF | 1.70 | 2.14 | 0.79 |
+| RESET_B capacitance | fF | 5.42 | 3.73 | 1.46 |
+| leakage, mean of states | nW | 0.582 | 0.0175 | 33.33 |
+| energy per clock, D steady | fJ | 51.6 | 43.4 | 1.19 |
+| energy per clock, D toggling | fJ | 126 | 96.2 | 1.31 |
 
 The load is 9.35 fF.
 
@@ -77,25 +77,25 @@ The load is 9.52 fF.
 | figure | unit | ours | kit | ratio |
 |---|---|---|---|---|
 | CLK to output, delay, output rising | ps | 553 | 419 | 1.32 |
-| CLK to output, delay, output falling | ps | 464 | 443 | 1.05 |
-| CLK to output, slew, output rising | ps | 123 | 119 | 1.03 |
-| CLK to output, slew, output falling | ps | 59.9 | 69.8 | 0.86 |
-| CLK to output, arc energy | fJ | 40.6 | 39.9 | 1.02 |
-| RESET_B to output, delay, output falling | ps | 289 | 268 | 1.08 |
-| RESET_B to output, slew, output falling | ps | 81.3 | 75.7 | 1.07 |
-| RESET_B to output, arc energy | fJ | 57.1 | 6.67 | 8.56 |
-| D setup, rising | ps | 110 | 105 | 1.04 |
-| D setup, falling | ps | 281 | 225 | 1.25 |
-| D hold, rising | ps | -59.4 | -74.7 | 0.79 |
-| D hold, falling | ps | -84.2 | -126 | 0.67 |
-| RESET_B recovery, rising | ps | -352 | -227 | 1.56 |
-| RESET_B removal, rising | ps | 668 | 545 | 1.23 |
+| CLK to output, delay, output falling | ps | 495 | 443 | 1.12 |
+| CLK to output, slew, output rising | ps | 117 | 119 | 0.98 |
+| CLK to output, slew, output falling | ps | 56.6 | 69.8 | 0.81 |
+| CLK to output, arc energy | fJ | 58.1 | 39.9 | 1.46 |
+| RESET_B to output, delay, output falling | ps | 303 | 268 | 1.13 |
+| RESET_B to output, slew, output falling | ps | 83.4 | 75.7 | 1.10 |
+| RESET_B to output, arc energy | fJ | 89.4 | 6.67 | 13.41 |
+| D setup, rising | ps | 152 | 105 | 1.44 |
+| D setup, falling | ps | 325 | 225 | 1.44 |
+| D hold, rising | ps | -109 | -74.7 | 1.46 |
+| D hold, falling | ps | -112 | -126 | 0.89 |
+| RESET_B recovery, rising | ps | -421 | -227 | 1.86 |
+| RESET_B removal, rising | ps | 627 | 545 | 1.15 |
 | CLK capacitance | fF | 2.94 | 2.06 | 1.43 |
-| D capacitance | fF | 1.74 | 2.14 | 0.81 |
-| RESET_B capacitance | fF | 8.19 | 3.73 | 2.20 |
-| leakage, mean of states | nW | 0.623 | 0.0175 | 35.66 |
-| energy per clock, D steady | fJ | 95.4 | 43.4 | 2.20 |
-| energy per clock, D toggling | fJ | 200 | 96.2 | 2.08 |
+| D capacitance | fF | 1.69 | 2.14 | 0.79 |
+| RESET_B capacitance | fF | 11.8 | 3.73 | 3.15 |
+| leakage, mean of states | nW | 1.19 | 0.0175 | 68.16 |
+| energy per clock, D steady | fJ | 100 | 43.4 | 2.32 |
+| energy per clock, D toggling | fJ | 239 | 96.2 | 2.48 |
 
 The load is 9.35 fF.
 
@@ -106,9 +106,9 @@ tau_m and tau_s are the time constants of the master and slave latch, each fitte
 
 | cell | corner | tau_m (ps) | tau_s (ps) | tau_eff (ps) | tau_ss (ps) | loop estimate (ps) | master fit window (ps) | fit rms (ps) | tau_eff over kit |
 |---|---|---|---|---|---|---|---|---|---|
-| jisync__dfrtp_1 | tt_025C_1v80 | 60.6 | 75.1 | 67.1 | 62.9 | 62.3 | 1 to 0.0001 | 0.722 | 0.81 |
-| jisync__sync2rtp_1 | tt_025C_1v80 | 60.6 | 77.1 | 67.9 | 62.8 | 62.3 | 1 to 0.0001 | 0.550 | 0.82 |
+| jisync__dfrtp_1 | tt_025C_1v80 | 38.9 | 43.7 | 41.1 | 40.6 | 39.8 | 3.16228 to 0.0001 | 0.435 | 0.49 |
+| jisync__sync2rtp_1 | tt_025C_1v80 | 38.8 | 44.9 | 41.6 | 40.7 | 39.8 | 3.16228 to 0.0001 | 0.435 | 0.50 |
 | sky130_fd_sc_hd__dfrtp_1 | tt_025C_1v80 | 79.7 | 86.9 | 83.1 | 82.4 | 80.7 | 0.562341 to 0.00562341 | 0.761 | 1.00 |
-| jisync__dfrtp_1 | ss_125C_1v60 | 161 | 162 | 162 | 170 | 166 | 0.562341 to 0.0001 | 0.864 | 0.90 |
-| jisync__sync2rtp_1 | ss_125C_1v60 | 161 | 166 | 163 | 170 | 166 | 1 to 0.0001 | 2.00 | 0.91 |
+| jisync__dfrtp_1 | ss_125C_1v60 | 61.3 | 68.0 | 64.5 | 64.9 | 62.4 | 3.16228 to 0.0001 | 0.533 | 0.36 |
+| jisync__sync2rtp_1 | ss_125C_1v60 | 61.3 | 69.8 | 65.3 | 64.9 | 62.4 | 3.16228 to 0.0001 | 0.558 | 0.36 |
 | sky130_fd_sc_hd__dfrtp_1 | ss_125C_1v60 | 154 | 214 | 179 | 155 | 159 | 1 to 0.0001 | 1.46 | 1.00 |

@@ -5,10 +5,10 @@ These figures come from `make corners`, outside CI, on the netlists of `signoff 
 
 | cell | corner | latch | tau (ps) | fit window (ps) | fit rms (ps) | tau_ss (ps) | loop estimate (ps) |
 |---|---|---|---|---|---|---|---|
-| jisync__dfrtp_1 | ss_n40C_1v60 | master | no fit | the tail's window spans 0.625 decades of offset, and the fit needs one | - | 2585 | 2720 |
-| jisync__dfrtp_1 | ss_n40C_1v60 | slave | 2320 | 1.33352 to 0.0421697 | 27.5 | 2370 | 2321 |
-| jisync__sync2rtp_1 | ss_n40C_1v60 | master | no fit | the tail's window spans 0.625 decades of offset, and the fit needs one | - | 2585 | 2719 |
-| jisync__sync2rtp_1 | ss_n40C_1v60 | slave | 2348 | 1.33352 to 0.0421697 | 15.4 | 2421 | 2377 |
+| jisync__dfrtp_1 | ss_n40C_1v60 | master | 358 | 0.562341 to 0.0001 | 3.52 | 375 | 361 |
+| jisync__dfrtp_1 | ss_n40C_1v60 | slave | 382 | 3.16228 to 0.0001 | 2.40 | 393 | 379 |
+| jisync__sync2rtp_1 | ss_n40C_1v60 | master | 358 | 0.562341 to 0.0001 | 4.45 | 375 | 361 |
+| jisync__sync2rtp_1 | ss_n40C_1v60 | slave | 388 | 3.16228 to 0.0421697 | 3.52 | 402 | 388 |
 | sky130_fd_sc_hd__dfrtp_1 | ss_n40C_1v60 | master | 3271 | 0.562341 to 0.0421697 | 36.5 | 3410 | 3452 |
 | sky130_fd_sc_hd__dfrtp_1 | ss_n40C_1v60 | slave | 4491 | 0.749894 to 0.0177828 | 59.3 | 4376 | 4468 |
 
@@ -16,6 +16,6 @@ tau_eff and its ratio to the kit flop's, where every latch has a fit:
 
 | cell | corner | tau_eff (ps) | tau_eff over kit |
 |---|---|---|---|
-| jisync__dfrtp_1 | ss_n40C_1v60 | no fit | - |
-| jisync__sync2rtp_1 | ss_n40C_1v60 | no fit | - |
+| jisync__dfrtp_1 | ss_n40C_1v60 | 370 | 0.10 |
+| jisync__sync2rtp_1 | ss_n40C_1v60 | 373 | 0.10 |
 | sky130_fd_sc_hd__dfrtp_1 | ss_n40C_1v60 | 3785 | 1.00 |
