@@ -42,6 +42,7 @@ namespace eval jisync {
         diff_past_gate  0.25 \
         poly_diff_space 0.075 \
         pc_diff_space   0.19 \
+        pc_pdiff_space  0.235 \
         npc_enclosure   0.1 \
         npc_space       0.27 \
         poly_licon      0.05 \

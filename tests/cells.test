@@ -23,8 +23,8 @@ foreach {cell good bad message} $::limits {
 }
 
 # Each width of the flops at its least and widest, and one grid step past
-# either, from the committed vector; the widest are where the drawing runs
-# out of room
+# either, the others at the widths of 5d2d54e's drawing; the widest are
+# where the drawing runs out of room
 set ::flop_base {mn 0.520 mp 0.840 fb 0.360 fbp 0.420 lvt 0 smn 0.420 smp 0.640 kn 0.420 kp 0.420}
 set ::flop_limits {
     mn  0.36 1.36  {its diffusion reaches the n-well}

@@ -115,21 +115,26 @@ test loop-area-garbled "sites that are not a whole number fail" -body {
 
 # results as the tau_ss family writes them
 
-proc loop_results {name lines} {
-    return [write_case $name "# dfrtp_1/tt_025C_1v80/tau_ss, written by jisync::measure (tcl/measure.tcl)\n[join $lines \n]\n"]
+# A study folder NAME whose tau_ss results of dfrtp_1 at tt_025C_1v80 are LINES
+proc loop_folder {name lines} {
+    set dir [file join [tcltest::configure -tmpdir] $name]
+    file delete -force $dir
+    jisync::write_file [file join $dir build measure dfrtp_1 tt_025C_1v80 tau_ss.txt] \
+        "# dfrtp_1/tt_025C_1v80/tau_ss, written by jisync::measure (tcl/measure.tcl)\n[join $lines \n]\n"
+    return $dir
 }
 
-test loop-estimates-read "each latch's loop estimate is read from a result file" -body {
-    set path [loop_results loop_tau_ss.txt [list [list {kind point latch master a 0.85 tau_ss 64.5 loop 63.89}] \
-                                                 [list {kind point latch slave a 0.88 tau_ss 73.9 loop 76.78}]]]
-    loop::estimates [dict create tt_025C_1v80 [loop::read_results $path]] tt_025C_1v80
+test loop-estimates-read "each latch's loop estimate is read from a study folder's results" -body {
+    set dir [loop_folder loop_tau_ss [list [list {kind point latch master a 0.85 tau_ss 64.5 loop 63.89}] \
+                                          [list {kind point latch slave a 0.88 tau_ss 73.9 loop 76.78}]]]
+    loop::folder_estimates $dir dfrtp_1 tt_025C_1v80
 } -result {tt_025C_1v80 {master 63.89 slave 76.78}}
 
-test loop-estimates-missing-field "a latch with no loop field fails" -body {
-    set path [loop_results loop_no_field.txt [list [list {kind point latch master a 0.85 tau_ss 64.5}] \
-                                                   [list {kind point latch slave a 0.88 tau_ss 73.9 loop 76.78}]]]
-    loop::estimates [dict create tt_025C_1v80 [loop::read_results $path]] tt_025C_1v80
-} -returnCodes error -result "loop: the master latch at tt_025C_1v80 has no loop estimate"
+test loop-estimates-missing-field "a latch with no loop field fails and names the folder" -body {
+    set dir [loop_folder loop_no_field [list [list {kind point latch master a 0.85 tau_ss 64.5}] \
+                                            [list {kind point latch slave a 0.88 tau_ss 73.9 loop 76.78}]]]
+    loop::folder_estimates $dir dfrtp_1 tt_025C_1v80
+} -returnCodes error -match glob -result "loop: *loop_no_field: the master latch at tt_025C_1v80 has no loop estimate"
 
 test loop-estimates-missing-corner "a corner with no results fails" -body {
     loop::estimates [dict create tt_025C_1v80 {master {loop 63.89} slave {loop 76.78}}] $loop_corners
@@ -145,11 +150,17 @@ test loop-estimates-negative "a negative loop estimate, as a failed measure give
 
 test loop-folder-missing "a folder with no results fails and names the folder" -body {
     loop::folder_estimates [file join [tcltest::configure -tmpdir] loop_nowhere] dfrtp_1 $loop_corners
-} -returnCodes error -match glob -result "loop: *loop_nowhere: cannot read the tau_ss results *"
+} -returnCodes error -match glob -result "loop: *loop_nowhere: cannot read the tau_ss results of dfrtp_1 at tt_025C_1v80 *"
 
-test loop-results-garbled "a garbled line of a result file fails" -body {
-    loop::read_results [loop_results loop_garbled.txt [list "\{kind point latch"]]
-} -returnCodes error -result "loop: [file join [tcltest::configure -tmpdir] loop_garbled.txt]: line 2 is garbled"
+test loop-results-garbled "a garbled line of a result file fails and names the folder" -body {
+    loop::folder_estimates [loop_folder loop_garbled [list "\{kind point latch"]] dfrtp_1 tt_025C_1v80
+} -returnCodes error -match glob -result "loop: *loop_garbled: *tau_ss.txt: line 2 is garbled"
+
+test loop-folder-restores "a folder's failure leaves the package's build folder as it was" -body {
+    set before [jisync::build_dir]
+    catch {loop::folder_estimates [file join [tcltest::configure -tmpdir] loop_nowhere] dfrtp_1 $loop_corners}
+    expr {[jisync::build_dir] eq $before}
+} -result 1
 
 # area from the drawn LEF
 
@@ -168,7 +179,7 @@ test loop-area-kit-row "a cell of the kit's row height fails" -body {
 
 test loop-area-no-size "a LEF with no SIZE fails" -body {
     loop::lef_area [write_case loop_nosize.lef "MACRO x\nEND x\n"]
-} -returnCodes error -match glob -result "*gives no SIZE"
+} -returnCodes error -match glob -result "*gives no SIZE of one cell"
 
 # vectors
 

@@ -1,8 +1,11 @@
 # vectors, loop estimates and ranking of the loop_widths study
 
+# The package's readers of results and LEF serve the study too.
+if {[info commands ::jisync::tau_figures] eq ""} {
+    source [file join [file dirname [file dirname [file dirname [file normalize [info script]]]]] jisync.tcl]
+}
+
 namespace eval loop {
-    variable site_width 0.46
-    variable row_height 4.08
     variable most_vectors 8
     variable latches {master slave}
     variable reserved {kit full}
@@ -24,14 +27,17 @@ proc loop::number {value what} {
     return $value
 }
 
-proc loop::read_text {path what} {
-    if {![file readable $path]} {
-        error "loop: cannot read $what $path"
+# SCRIPT run with the package's build folder at DIR/build, where a study
+# folder's draw and benches wrote; an error names DIR
+proc loop::in_folder {dir script} {
+    set saved [jisync::build_dir]
+    set ::jisync::build [file join $dir build]
+    set failed [catch {uplevel 1 $script} result]
+    set ::jisync::build $saved
+    if {$failed} {
+        error "loop: $dir: [regsub {^(loop|jisync): } $result {}]"
     }
-    set f [open $path]
-    set text [read $f]
-    close $f
-    return $text
+    return $result
 }
 
 # vectors
@@ -42,7 +48,7 @@ proc loop::vectors {path} {
     variable most_vectors
     variable reserved
     set body ""
-    foreach line [split [loop::read_text $path "the vectors"] \n] {
+    foreach line [jisync::read_lines $path "the vectors"] {
         if {![string match "#*" [string trim $line]]} {
             append body $line \n
         }
@@ -83,21 +89,6 @@ proc loop::vectors {path} {
 
 # results
 
-# The points of a tau_ss result file by latch
-proc loop::read_results {path} {
-    set results [dict create]
-    set number 0
-    foreach line [split [loop::read_text $path "the tau_ss results"] \n] {
-        incr number
-        if {[string match "#*" $line] || [string trim $line] eq ""} continue
-        if {[catch {lindex $line 0} point] || [catch {dict size $point}] || ![dict exists $point latch]} {
-            error "loop: $path: line $number is garbled"
-        }
-        dict set results [dict get $point latch] $point
-    }
-    return $results
-}
-
 # Each latch's loop estimate in ps at each of CORNERS, from RESULTS, a
 # dict of points by corner and latch
 proc loop::estimates {results corners} {
@@ -121,19 +112,16 @@ proc loop::estimates {results corners} {
     return $estimates
 }
 
-# loop estimates of CELL at CORNERS from the measure folder of the study folder DIR
+# loop estimates of CELL at CORNERS from the tau_ss results of the study
+# folder DIR
 proc loop::folder_estimates {dir cell corners} {
-    set results [dict create]
-    foreach corner $corners {
-        set path [file join $dir build measure $cell $corner tau_ss.txt]
-        if {[catch {dict set results $corner [loop::read_results $path]} message]} {
-            error "loop: $dir: [regsub {^loop: } $message {}]"
+    return [loop::in_folder $dir {
+        set results [dict create]
+        foreach corner $corners {
+            dict set results $corner [jisync::tau_ss_points $cell $corner]
         }
-    }
-    if {[catch {loop::estimates $results $corners} estimates]} {
-        error "loop: $dir: [regsub {^loop: } $estimates {}]"
-    }
-    return $estimates
+        loop::estimates $results $corners
+    }]
 }
 
 # ranking
@@ -196,8 +184,8 @@ proc loop::best {worsts count} {
 
 # Whether a cell of SITES sites keeps within the study's area limit
 proc loop::area_ok {sites} {
-    variable site_width
-    variable row_height
+    set site_width [jisync::rule site_width]
+    set row_height [jisync::rule row_height]
     variable base_sites
     variable area_pct
     if {![string is integer -strict $sites] || $sites <= 0} {
@@ -209,11 +197,13 @@ proc loop::area_ok {sites} {
 
 # Sites and area in um^2 of the cell whose LEF is PATH, from its SIZE
 proc loop::lef_area {path} {
-    variable site_width
-    variable row_height
-    if {![regexp {\n\s*SIZE\s+(\S+)\s+BY\s+(\S+)\s*;} [loop::read_text $path "the LEF"] -> width height]} {
-        error "loop: $path gives no SIZE"
+    set site_width [jisync::rule site_width]
+    set row_height [jisync::rule row_height]
+    set sizes [dict values [jisync::lef_sizes $path]]
+    if {[llength $sizes] != 1} {
+        error "loop: $path gives no SIZE of one cell"
     }
+    lassign [lindex $sizes 0] width height
     loop::number $width "the width in $path"
     loop::number $height "the height in $path"
     set sites [expr {round($width / $site_width)}]
@@ -232,13 +222,10 @@ proc loop::row {cells} {
     return "| [join $cells { | }] |"
 }
 
-# The drawn vector that the draw wrote into DIR
-proc loop::drawn_vector {dir} {
-    set vector [string trim [loop::read_text [file join $dir vector.txt] "the drawn vector"]]
-    if {[catch {dict size $vector}] || ![dict size $vector]} {
-        error "loop: $dir: vector.txt holds no vector"
-    }
-    return $vector
+# The vector that CELL was drawn at in the study folder DIR, from the
+# widths line of its schematic
+proc loop::drawn_vector {dir cell} {
+    return [loop::in_folder $dir {jisync::drawn_vector $cell}]
 }
 
 proc loop::footer {run} {
@@ -271,7 +258,7 @@ proc loop::loop_table {out cell kit labels corners run} {
         if {[loop::area_ok $sites]} {
             dict set worsts $label $worst
         }
-        set cells [list $label "`[loop::drawn_vector $dir]`" $sites [format %.2f $area]]
+        set cells [list $label "`[loop::drawn_vector $dir $cell]`" $sites [format %.2f $area]]
         foreach corner $corners {
             set m [dict get $estimates $corner master]
             set s [dict get $estimates $corner slave]
@@ -296,36 +283,28 @@ proc loop::loop_table {out cell kit labels corners run} {
     return $lines
 }
 
-# figures of the full tau bench, which the bench wrote as figures.txt in DIR
-proc loop::folder_figures {dir corners} {
-    set path [file join $dir figures.txt]
-    set figures [dict create]
-    foreach line [split [loop::read_text $path "the tau figures"] \n] {
-        if {[string trim $line] eq ""} continue
-        if {[catch {llength $line} size] || $size != 2 || [catch {dict size [lindex $line 1]}]} {
-            error "loop: $path: '$line' is garbled"
+# figures of the full tau bench of CELL at CORNERS in the study folder DIR
+proc loop::folder_figures {dir cell corners} {
+    return [loop::in_folder $dir {
+        set figures [dict create]
+        foreach corner $corners {
+            set f [jisync::tau_figures $cell $corner]
+            dict set figures $corner [dict create tau_m [dict get $f tau_m] tau_s [dict get $f tau_s] \
+                                          tau_eff [dict get $f tau_eff] loop_m [dict get $f master loop] \
+                                          loop_s [dict get $f slave loop]]
         }
-        dict set figures {*}$line
-    }
-    foreach corner $corners {
-        foreach field {tau_m tau_s tau_eff loop_m loop_s} {
-            if {![dict exists $figures $corner $field]} {
-                error "loop: $path has no $field at $corner"
-            }
-            loop::number [dict get $figures $corner $field] "$field at $corner in $path"
-        }
-    }
-    return $figures
+        set figures
+    }]
 }
 
 # The full bench's table of LABELS from OUT, with the kit flop in OUT/kit
 proc loop::full_table {out cell kit labels corners run} {
-    set theirs [loop::folder_figures [file join $out kit] $corners]
+    set theirs [loop::folder_figures [file join $out kit] $kit $corners]
     set lines [list [loop::row {label corner "tau_m ps" "tau_s ps" "tau_eff ps" "tau_eff / kit" "loop tau_eff ps"}] \
                    [loop::row [lrepeat 7 ---]]]
     set worsts {}
     foreach label [linsert $labels end kit] {
-        set figures [expr {$label eq "kit" ? $theirs : [loop::folder_figures [file join $out $label] $corners]}]
+        set figures [expr {$label eq "kit" ? $theirs : [loop::folder_figures [file join $out $label] $cell $corners]}]
         set ratios [dict create]
         foreach corner $corners {
             set f [dict get $figures $corner]
@@ -356,19 +335,12 @@ proc loop::tau_ss_bench {cell corners} {
 }
 
 # The full tau bench of CELL at CORNERS with at most CORES ngspice
-# processes, its figures to figures.txt
+# processes, into the folder's build/measure
 proc loop::full_bench {cell corners cores} {
     # run_tau takes no count of workers, so jisync::cores is made to give
     # this folder's share.
     proc ::jisync::cores {} [list return $cores]
     jisync::run_tau $cell [jisync::measure_netlist $cell] $corners
-    set lines {}
-    foreach corner $corners {
-        set f [jisync::tau_figures $cell $corner]
-        lappend lines [list $corner [dict create tau_m [dict get $f tau_m] tau_s [dict get $f tau_s] tau_eff [dict get $f tau_eff] \
-                                         loop_m [dict get $f master loop] loop_s [dict get $f slave loop]]]
-    }
-    jisync::write_file figures.txt [join $lines \n]\n
 }
 
 # entry

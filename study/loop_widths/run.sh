@@ -88,10 +88,10 @@ measure_folder() {
         subject=$cell
         subckt=jisync__$cell
         LOOP_VECTOR=${vector[$label]} \
-            JISYNC_DO="set drawn [jisync::draw $cell -w \$::env(LOOP_VECTOR)]; jisync::write_file vector.txt \"\$drawn\\n\"" \
+            JISYNC_DO="jisync::draw $cell -w \$::env(LOOP_VECTOR)" \
             magic -dnull -noconsole tcl/batch.tcl </dev/null >draw.log 2>&1 \
             || fail "$dir: magic failed to draw $cell, see $dir/draw.log"
-        for file in build/gds/$subckt.gds build/lef/$subckt.lef build/views/cells/$subckt.spice vector.txt; do
+        for file in build/gds/$subckt.gds build/lef/$subckt.lef build/views/cells/$subckt.spice; do
             [ -s "$file" ] || fail "$dir: the draw wrote no $file, see $dir/draw.log"
         done
     fi

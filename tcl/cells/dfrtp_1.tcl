@@ -131,9 +131,9 @@ proc jisync::cells::dfrtp_1::pitches {} {
     set pads [expr {2 * $px + [jisync::rule poly_space]}]
     set break [expr {2 * [jisync::diff_edge] + [jisync::rule diff_space]}]
     # a wide svt diffusion ends this far past its gate's centre, and a gate
-    # contact keeps Magic's 0.235 um from it
+    # contact keeps pc_pdiff_space from it
     set svt_end [expr {$half_gate + [jisync::rule diff_past_gate]}]
-    set svt_pad [expr {$svt_end + [jisync::rule licon] / 2.0 + 0.235}]
+    set svt_pad [expr {$svt_end + [jisync::rule licon] / 2.0 + [jisync::rule pc_pdiff_space]}]
     # Across a contact where the diffusion steps, the wider row keeps
     # diff_past_gate past its gate and poly_diff_space from the next.
     set step [expr {2 * $half_gate + [jisync::rule diff_past_gate] + [jisync::rule poly_diff_space]}]
@@ -765,7 +765,7 @@ proc jisync::cells::dfrtp_1::draw {w} {
 
 # The widest rows the drawing holds. An nFET's diffusion stays nwell_ndiff
 # under the well and pc_diff_space under the gate contact above it; a
-# pFET's stays Magic's 0.235 um over the gate contact below it. An lvt
+# pFET's stays pc_pdiff_space over the gate contact below it. An lvt
 # pair's LVTN, lvtn_gate over its diffusion, stays implant_width under the
 # HVTP band (lvtn.9).
 proc jisync::cells::dfrtp_1::widest {} {
@@ -775,14 +775,14 @@ proc jisync::cells::dfrtp_1::widest {} {
     set under_t3 [expr {[track 3] - $half - [jisync::rule pc_diff_space]}]
     set under_t4 [expr {[track 4] - $half - [jisync::rule pc_diff_space]}]
     set lvtn [expr {[jisync::rule y_well] - [jisync::rule implant_width] - [jisync::rule lvtn_gate]}]
-    set over_t5 [expr {[track 5] + $half + 0.235}]
-    set over_t6 [expr {[track 6] + $half + 0.235}]
-    set over_t7 [expr {[track 7] + $half + 0.235}]
+    set over_t5 [expr {[track 5] + $half + [jisync::rule pc_pdiff_space]}]
+    set over_t6 [expr {[track 6] + $half + [jisync::rule pc_pdiff_space]}]
+    set over_t7 [expr {[track 7] + $half + [jisync::rule pc_pdiff_space]}]
     # The feedback's wide pFET row ends poly_diff_space short of the
-    # reset gate, beside its contact on T7, so Magic's 0.235 um holds
+    # reset gate, beside its contact on T7, so pc_pdiff_space holds
     # from that corner.
     set aside [expr {[jisync::rule gate_length] / 2.0 + [jisync::rule poly_diff_space] - $half}]
-    set over_reset [expr {[track 7] + $half + sqrt(0.235 ** 2 - $aside ** 2)}]
+    set over_reset [expr {[track 7] + $half + sqrt([jisync::rule pc_pdiff_space] ** 2 - $aside ** 2)}]
     return [dict create \
         mn [jisync::snap [expr {$well - $floor}]] \
         mn_lvt [jisync::snap [expr {$lvtn - [lvt_floor]}]] \

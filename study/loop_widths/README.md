@@ -28,9 +28,9 @@ The run prints one table. For each vector it gives the whole vector drawn, the c
 
 With `--write` the loop table goes to study/loop_widths/table.md and the full bench's to study/loop_widths/full.md. Without it they stay under build/study/loop_widths.
 
-The ranking procedures are in `loop.tcl`, and tests/loop_widths.test checks them with `tclsh tests/all.tcl`. `workers.sh` holds the loop that runs the folders side by side, which both scripts source.
+The ranking procedures are in `loop.tcl`, and tests/loop_widths.test checks them with `tclsh tests/all.tcl`. It reads each folder's results, LEF and drawn widths with the package's own readers (`jisync::tau_ss_points`, `jisync::tau_figures`, `jisync::lef_sizes`, `jisync::drawn_vector`). `workers.sh`, which both scripts source, reads the vectors files and runs the folders side by side.
 
-The run that chose the committed widths wrote table.md and full.md. Every vector has the 22 sites of the drawn dfrtp_1 of 5d2d54e, all_widest had the least worst-corner ratio in both, and widths/ commits it for both flops. doc/design.rst, sections "Loop widths" and "Before and after", gives the figures and what the widths cost in energy and leakage.
+table.md and full.md hold the study's runs. table.md was written again, with the same rows, once the area limit went into `loop.tcl`. Every vector has the 22 sites of the drawn dfrtp_1 of 5d2d54e, all_widest had the least worst-corner ratio in both, and widths/ commits it for both flops. doc/design.rst, sections "Loop widths" and "Before and after", gives the figures and what the widths cost in energy and leakage.
 
 ## Sign-off of the drawn vectors
 
