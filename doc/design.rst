@@ -852,10 +852,11 @@ has no arcs yet. The ring's taps also stay on the net that the ring bench
 probes, and the other 30 stages stay alike.
 
 The SDC defines ``clk`` at 1.024 MHz and ``ring`` with a period of 1.6 ns,
-the ring's at its fastest corner (about 0.6 GHz at ff_n40C_1v95), and puts
-the two in asynchronous clock groups, since the only crossing is sync2's
-D. ``rst_n`` and ``div_sync`` take half a clk period outside the block.
-The release of ``rst_n`` at ``div_ff0`` falls in the ring's domain and is
+chosen short so that the ring's paths are timed with margin, and puts the
+two in asynchronous clock groups, since the only crossing is sync2's D.
+The ring's own period is simulated at the CI corners only (section Ring
+frequency). ``rst_n`` and ``div_sync`` take half a clk period outside the
+block. The release of ``rst_n`` at ``div_ff0`` falls in the ring's domain and is
 left untimed by the groups. The divided ring gets no clock of its own yet,
 because bit 0 clocks no register until the divider's second stage, and
 the groups already cover it as data into sync2. With that stage it becomes
@@ -1187,8 +1188,9 @@ corners.
 
 A constraint is the least offset at which the first stage's node still
 switches with its clock-to-node delay at most 10% over the settled one,
-and holds its new level to the end of the run. The settled delay comes
-from an offset of 3 ns at each clock slew. Removal is the least delay
+with the delay grid's second load on Q (2.16 fF on both flops and the kit
+flop), and holds its new level to the end of the run. The settled delay
+comes from an offset of 3 ns at each clock slew. Removal is the least delay
 of RESET_B's release after CLK at which the node stays below 10% of the
 supply. Each search bisects to 0.5 ps. The first point searches a window
 of 1 ns, and every later point is seeded from the grid points before it

@@ -623,3 +623,24 @@ sync2rtp_1's second stage or the CI budget.
      - low
      - ``loop::area_ok`` keeps a vector out of the ranking past 14% over 22 sites.
      - tests/loop_widths.test, loop-area-at, loop-area-past, loop-area-garbled.
+
+Documents against the code
+--------------------------
+
+A reading of the datasheet and the block's notes against the code found
+two statements that misled a user.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 40 8 30 18
+
+   * - #
+     - failing case
+     - severity
+     - fix, or the reason for none
+     - covered by
+   * - 54
+     - The datasheet gave the flops' load as 9.35 fF, but constraints are searched with 2.16 fF on Q. The ring clock's 1.6 ns was called the ring's period at ff_n40C_1v95, never simulated.
+     - low
+     - Both restated.
+     - tests/measure.test, datasheet-constraint-load; signoff rebuilt.

@@ -68,7 +68,6 @@ proc jisync::datasheet_figures {corner {kept {}}} {
         set kit_cell [jisync::cell_info $name kit]
         set ours [jisync::cell_figures $name $corner]
         set theirs [jisync::cell_figures $kit_cell $corner]
-        set load [lindex [dict get $ours loads] $j]
         lappend lines "### [jisync::full_name $name] beside $kit_cell" "" \
             "| figure | unit | ours | kit | ratio |" "|---|---|---|---|---|"
         foreach row [jisync::datasheet_rows $ours $theirs $i $j $ci $cj] {
@@ -79,9 +78,26 @@ proc jisync::datasheet_figures {corner {kept {}}} {
             }
             lappend lines "| $figure | $unit | [jisync::figure_text $mine] | [jisync::figure_text $kits] | $ratio |"
         }
-        lappend lines "" "The load is [jisync::figure_text [expr {$load * 1000}]] fF." ""
+        lappend lines "" [jisync::datasheet_load_note $name $ours $j $ci $cj] ""
     }
     return $lines
+}
+
+# The line under a cell's figures: the load of its delays, and for a
+# register the slews and load at which its constraints were searched
+proc jisync::datasheet_load_note {name figures j ci cj} {
+    set note "The load is [jisync::figure_text [expr {1000 * [lindex [dict get $figures loads] $j]}]] fF."
+    if {![llength [dict get $figures constraints]]} {
+        return $note
+    }
+    set subject [jisync::measure_subject $name]
+    set slews [dict get $figures constraint_slews]
+    set load [lindex [dict get $figures loads] $::jisync::constraint_load]
+    append note " Setup, hold, recovery and removal are the middle of their tables," \
+        " at slews of [lindex $slews $ci] ns on [dict get $subject clock]" \
+        " and [lindex $slews $cj] ns on [dict get $subject data] or [dict get $subject clear]," \
+        " searched with [jisync::figure_text [expr {1000 * $load}]] fF on [lindex [dict get $subject outputs] 0]."
+    return $note
 }
 
 proc jisync::figure_text {value} {

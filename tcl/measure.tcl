@@ -3,6 +3,9 @@
 namespace eval jisync {
     # input slews (20% to 80%) of the constraint tables, in ns
     variable constraint_slews {0.01 0.5 1.5}
+    # the load on the output of the constraint searches, by its index in
+    # the delay grid's loads
+    variable constraint_load 1
     # constraint search: first window, window seeded from a neighbour,
     # resolution and the farthest offset tried, in ns
     variable constraint_first 1.0
@@ -747,7 +750,7 @@ proc jisync::constraint_family {subject corner netlist kind {probe {}}} {
     set times [jisync::constraint_times $g]
     dict with times {}
     set edge "$t1+sc/1.2"
-    set load [lindex [jisync::measure_loads $subject] 1]
+    set load [lindex [jisync::measure_loads $subject] $::jisync::constraint_load]
 
     set options $::jisync::constraint_options
     if {[dict exists $probe options]} {

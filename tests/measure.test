@@ -368,6 +368,48 @@ test liberty-energy-sum "the Liberty's energies of one period match dfrtp_1's en
     restore_build
 } -result {1 1}
 
+# the datasheet's note under each cell against the constraint decks
+
+# The constraint load is the second of five loads from 0.5 fF to the kit
+# flop's largest, 174.9 fF, evenly on a log scale: 0.5 fF x 349.8^(1/4),
+# 2.16 fF. The note's slews are read again from the committed setup point
+# that the datasheet's constraint rows take.
+test datasheet-constraint-load "each flop's note names the slews of its constraint rows and the load that its setup, hold and reset decks put on Q, and inv_1's its delay load alone" -setup {
+    set build [fresh_build]
+    file copy [file join $::measure_cases results] [file join $build measure]
+} -body {
+    set notes [dict create]
+    set name ""
+    foreach line [jisync::datasheet_figures tt_025C_1v80] {
+        regexp {^### (\S+) beside } $line -> name
+        if {[string match "The load is *" $line]} {
+            dict set notes $name $line
+        }
+    }
+    set loads {}
+    foreach cell {dfrtp_1 sync2rtp_1 sky130_fd_sc_hd__dfrtp_1} {
+        foreach kind {setup hold reset} {
+            set deck [jisync::constraint_family [jisync::measure_subject $cell] tt_025C_1v80 netlist.spice $kind]
+            if {![regexp -line {^cload q 0 (\S+)p$} [dict get $deck deck] -> load]} {
+                error "the $kind deck of $cell puts no load on q"
+            }
+            lappend loads [format %.2f [expr {1000 * $load}]]
+        }
+    }
+    lassign [jisync::specify_point] - - ci cj
+    foreach point [jisync::measured dfrtp_1 tt_025C_1v80 setup] {
+        if {[dict get $point i] == $ci && [dict get $point j] == $cj} {
+            set slews [list [dict get $point clock_slew] [dict get $point slew]]
+        }
+    }
+    list [lsort -unique $loads] $slews [dict get $notes jisync__dfrtp_1] [dict get $notes jisync__sync2rtp_1] [dict get $notes jisync__inv_1]
+} -cleanup {
+    restore_build
+} -result [list 2.16 {0.5 0.5} \
+               "The load is 9.35 fF. Setup, hold, recovery and removal are the middle of their tables, at slews of 0.5 ns on CLK and 0.5 ns on D or RESET_B, searched with 2.16 fF on Q." \
+               "The load is 9.35 fF. Setup, hold, recovery and removal are the middle of their tables, at slews of 0.5 ns on CLK and 0.5 ns on D or RESET_B, searched with 2.16 fF on Q." \
+               "The load is 9.52 fF."]
+
 # the specify blocks against the Liberty they come from
 
 # The value of GROUP in the timing group of PIN related to RELATED with

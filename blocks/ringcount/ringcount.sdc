@@ -11,8 +11,10 @@ set clk_period 976.5625
 create_clock -name clk -period $clk_period [get_ports clk]
 
 # The ring clock is rooted where the loop is broken below, at ring_inv30's
-# output, so it reaches the divider's flop over ring_n00 alone. Its period is
-# the ring's at the fastest corner, ff_n40C_1v95 (about 0.6 GHz).
+# output, so it reaches the divider's flop over ring_n00 alone. Its period
+# is chosen short, so that the ring's paths are timed with margin. The ring's
+# own period is simulated at the CI corners only (doc/design.rst, section
+# Ring frequency).
 create_clock -name ring -period 1.6 [get_pins ring_inv30/Y]
 
 # Bit 0 of the divider crosses into clk only through sync2, and the ring runs

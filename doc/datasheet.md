@@ -56,7 +56,7 @@ The load is 12.6 fF.
 | energy per clock, D steady | fJ | 51.6 | 43.4 | 1.19 |
 | energy per clock, D toggling | fJ | 126 | 96.2 | 1.31 |
 
-The load is 9.35 fF.
+The load is 9.35 fF. Setup, hold, recovery and removal are the middle of their tables, at slews of 0.5 ns on CLK and 0.5 ns on D or RESET_B, searched with 2.16 fF on Q.
 
 ### jisync__inv_1 beside sky130_fd_sc_hd__inv_1
 
@@ -97,7 +97,7 @@ The load is 9.52 fF.
 | energy per clock, D steady | fJ | 100 | 43.4 | 2.32 |
 | energy per clock, D toggling | fJ | 239 | 96.2 | 2.48 |
 
-The load is 9.35 fF.
+The load is 9.35 fF. Setup, hold, recovery and removal are the middle of their tables, at slews of 0.5 ns on CLK and 0.5 ns on D or RESET_B, searched with 2.16 fF on Q.
 
 
 ## Resolution
